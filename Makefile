@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dattap.toml
+CHANNEL := signoff/channel.toml
 TRANSFER := build/transfer
 
 .PHONY: all transfer test check clean
@@ -8,6 +9,7 @@ TRANSFER := build/transfer
 all: transfer
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # TYPICAL TRANSFER
 transfer: seq-vvp
@@ -19,8 +21,52 @@ transfer: seq-vvp
 test: seq-vvp
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run, so one verdict never hides the other.
+check: test layout
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CHANNEL) || status=1; \
+	exit $$status
+
+# REVIEW RUNS
+# Each case is a copy of the project with one patch of tests/cases/review
+# applied, run once outside CI on the schematic. doc/design_review.rst keeps
+# what they read.
+REVIEW := build/review
+REVIEW_CASES := hold_junction hold_reltol hold_reltol_fine wide_short wide_step idle_ratio
+review_bench_hold_junction := hold --corner ff_hot
+review_bench_hold_reltol := hold --corner ff_hot
+review_bench_hold_reltol_fine := hold --corner ff_hot
+review_bench_wide_short := wide --corner tt
+review_bench_wide_step := wide --corner tt
+review_bench_idle_ratio := idle --corner tt
+review_patch_idle_ratio := tests/faults/idle_ratio.patch
+
+.PHONY: review review-seeds crossings $(REVIEW_CASES:%=review-%)
+review: $(REVIEW_CASES:%=review-%) review-seeds
+
+$(REVIEW_CASES:%=review-%): review-%:
+	rm -rf $(REVIEW)/$*
+	mkdir -p $(REVIEW)/$*/copy
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(REVIEW)/$*/copy
+	cd $(REVIEW)/$*/copy && patch -s -p1 < $(CURDIR)/$(or $(review_patch_$*),tests/cases/review/$*.patch)
+	cd $(REVIEW)/$*/copy && $(MAKE) -s seq-vvp && \
+	$(SIGNOFF) sim $(CONFIG) $(review_bench_$*) --schematic --samples 0 --out ../run > ../sim.log 2>&1; \
+	status=$$?; cat ../sim.log; exit $$status
+
+# R1, R12 and R16: idle over 20 seeds at tt and ff_hot, quiet over 20 at ff_hot
+review-seeds: seq-vvp
+	$(SIGNOFF) sim $(CONFIG) idle --corner tt,ff_hot --schematic --samples 20 --out $(REVIEW)/seeds_idle
+	$(SIGNOFF) sim $(CONFIG) quiet --corner ff_hot --schematic --samples 20 --out $(REVIEW)/seeds_quiet
+
+# CROSSINGS
+# Each block's shortest bench at the corners that the ranges allow beyond the
+# three of the configuration, and fine and wide at fast, hot and low supply.
+CROSSINGS := build/crossings
+crossings: seq-vvp
+	$(SIGNOFF) sim benches/crossings.toml corner loop neuron_step function \
+	  --corner ss_low_cold,ff_low_hot,ss_passives_low,ff_passives_high --out $(CROSSINGS)/blocks
+	$(SIGNOFF) sim benches/crossings.toml fine wide --corner ff_low_hot --out $(CROSSINGS)/transfer
 
 clean:
 	rm -rf build .pytest_cache

@@ -6,8 +6,8 @@ corner: parked gate voltage, drive, I_exc exponent, idle ratios and offset headr
 * The channel parks, is released at 0 N and is pressed to 5 N in the fine
 * range. A second level stage and transconductor, with their own mirror
 * bank, are then swept over diff to give I_exc at the diff of each force, in
-* both ranges. A copy of the neuron's leak device, held in saturation, gives
-* the leak that the idle ratios compare I_exc(0 N) with.
+* both ranges. A copy of the neuron's cascoded leak device, held in
+* saturation, gives the leak that the idle ratios compare I_exc(0 N) with.
 .param release = 1m ramp = 1m stop = 8m
 Vdd vdd 0 {vdd}
 Iref iref 0 5n
@@ -28,7 +28,8 @@ Xwide_bias vdd 0 iref_wide vdd wide_nbias wide_offset wide_leak wide_thr wide_re
 Xwide_level vdd 0 sweep_diff wide_offset wide_vin level_stage
 Xwide_gm vdd 0 wide_vin wide_exc transconductor
 Vexc_wide wide_exc 0 1
-XMleak_copy sweep_mem sweep_leak 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMleak_copy sweep_cascode sweep_leak 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMleakc_copy sweep_mem sweep_thr sweep_cascode 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmem sweep_mem 0 0.3
 
 .control

@@ -1,37 +1,41 @@
-hold: input-node charge drift over 100 ms after release at 0 N, in newtons
-.include $ROOT/benches/taxel.spice
-.include $ROOT/benches/fixture.spice
-.include $ROOT/cells/dattap.spice
+* hold: input-node charge drift over 100 ms after release at one force
+* dattap.hold runs this deck once for each force level, with the corner's
+* header, the channel's netlist, the taxel and the fixture included before it,
+* and the parameters level (N) and wide (0 or 1) set.
 
 * The loop holds the gate within microvolts, so the charge is read at diff
-* and the solver's tolerances are tightened below the leakage budget.
-.options reltol=1e-6 abstol=1e-16 chgtol=1e-20 vntol=1e-9
+* and the solver's tolerances are tightened below the leakage budget. The
+* level has its own park at 0 N in its range. Its drift over 100 ms, from
+* 5 ms after release, is divided by the shift of diff for one more newton at
+* that force, read 4 ms after the step.
+* reltol stays at the configuration's 1e-5: at ff_hot 1e-4 and 1e-6 read
+* the same drift within 0.2 %, and 1e-6 nearly doubles the run.
+.options abstol=1e-16 chgtol=1e-20 vntol=1e-9
 
+* TIMING
 .param park = 5m edge = 5n ramp = 1m
-.param start = {park + 5m}
-.param end = {start + 100m}
-.param step = {end + 1m}
-.param stop = {step + ramp + 4m}
-.csparam start = {start}
-.csparam end = {end}
-.csparam step = {step}
+.param release = {park}
+.param stop = {release + 111m}
+.csparam release = {release}
 .csparam stop = {stop}
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5n
-Vreset reset_drive 0 pwl(0 {vdd} {park} {vdd} {park + edge} 0)
-Vrange range_drive 0 0
-Vforce force 0 pwl(0 0 {step} 0 {step + ramp} 1)
+Vreset reset_drive 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
+Vrange range_drive 0 {wide * vdd}
+Vforce force 0 pwl(0 0 {release + 1m} 0 {release + 1m + ramp} {level}
++ {release + 106m} {level} {release + 106m + ramp} {level + 1})
 Xbench vdd 0 iref force reset_drive range_drive spike fixture
 
 .control
-set num_threads=1
 tran 10u $&stop 0 100u
+let start = release + 5m
+let end = start + 100m
+let after = release + 110m
 meas tran diff_start find v(xbench.xdut.diff) at=$&start
 meas tran diff_end find v(xbench.xdut.diff) at=$&end
-meas tran diff_step find v(xbench.xdut.diff) at=$&stop
+meas tran diff_step find v(xbench.xdut.diff) at=$&after
 let drift_n = abs(diff_end - diff_start) / abs(diff_step - diff_end)
 print drift_n
 rusage time
 .endc
-.end

@@ -5,10 +5,10 @@ wide: rate at 0 to 20 N in 2 N steps, each level from its own park
 
 * TIMING
 * Each dwell is six intervals at the slowest corner's expected rate plus
-* 20 ms. The 0 N window is long, since (n + 1) / window overstates it.
+* 15 to 50 ms. The 0 N window is long, since (n + 1) / window overstates it.
 .param park = 5m ramp = 1m edge = 5n settle = 0.1m
-.param d0 = 500m d2 = 800m d4 = 160m d6 = 75m d8 = 45m
-.param d10 = 35m d12 = 35m d14 = 35m d16 = 35m d18 = 35m d20 = 35m
+.param d0 = 500m d2 = 400m d4 = 120m d6 = 60m d8 = 40m
+.param d10 = 25m d12 = 25m d14 = 25m d16 = 25m d18 = 25m d20 = 25m
 .param r0 = {park}
 .param r2 = {r0 + settle + ramp + d0 + park}
 .param r4 = {r2 + settle + ramp + d2 + park}

@@ -1,25 +1,38 @@
 .subckt input_stage vdd vss gate diff nbias reset range
 
 * AMPLIFIER
-* wide and long: low V_SG raises the drive on the taxel, and the area keeps the park point matched
-XMpdiff diff gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 40 nA sink, 8x the 5 nA nbias diode
-XMndiff diff nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 192 um2, so the park twin matches within 1.9 mV at 3 sigma. W/L of 3 at
+* 20 nA keeps V_SG low, which raises the drive on the taxel.
+XMpdiff diff gate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* four nbias units, 20 nA
+XMndiff diff nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* PARK TWIN
+* same devices at the same current, so park sits at the balance point of the gate
+XMppark park park vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMnpark park nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * FEEDBACK CAPACITORS
-* Units of about 0.17 pF. A: three units on diff in both ranges, which sets the
-* fine span of I_exc near 3.2 e-folds at tt.
-XCa1 gate diff sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-XCa2 gate diff sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-XCa3 gate diff sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-* B: one unit, its bottom plate switched by RANGE, so wide has 4/3 of the fine feedback
-XCb gate bottom sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+* Units of about 0.26 pF, drawn as A B A in one row inside a ring of
+* dummies, so both sections share a centroid. A: two units on diff in both
+* ranges, which sets the fine span of I_exc near 3.2 e-folds at tt.
+XCa1 gate diff sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
+XCa2 gate diff sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
+* B: one unit, its bottom plate switched by RANGE, so wide has 3/2 of the fine feedback
+XCb gate bottom sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
 
-* RESET SWITCH
-* Its n-well is tied to diff, so the junction on gate sits near zero bias at rest.
-* Short, to pull the gate in within the park at ss_cold, and narrow, to keep
-* that junction small.
-XMreset gate reset_b diff diff sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RESET T-SWITCH
+* Under force diff rises, so no junction on the gate may sit on diff. The
+* gate side has its well on park and its middle node is clamped to park
+* while RESET is low, which leaves its junctions and channel within the
+* twins' mismatch of zero bias at every force. Its drain on the gate is a
+* single finger, its contact set back 0.5 um from the gate so that the
+* reset_b gate track keeps clear of the gate net.
+XMsgate gate reset_b middle park sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.79 as=0.29 pd=3.58 ps=2.58
+* well on diff: a well on vdd would add about 1 V of body bias at ss_cold
+XMsdiff middle reset_b diff diff sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum clamp, off while the switch conducts
+XMclamp middle reset_b park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMrip reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMrin reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -33,12 +46,4 @@ XMwiden bottom range diff vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMwidep bottom range_b diff vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgip range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMgin range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ESTIMATED WIRE LOADS
-* bottom plates of A (met3 over field) and the short gate net
-Cwgate gate vss 4f
-Cwdiff diff vss 15f
-Cwbottom bottom vss 6f
-Cwreset reset_b vss 2f
-Cwrange range_b vss 3f
 .ends input_stage

@@ -11,8 +11,12 @@ XMin mem mem exc exc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * 2 pF: large against the kick and wire loads, and slow enough that I_exc
 * under a nanoampere gives rates in the hundreds of hertz
 XCmem mem vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* the same five units as the leak diode
-XMleak mem leak vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one unit of the eight in the leak diode
+XMleak cascode leak vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cascode on thr: each spike swings mem across the rail, and without it the
+* leak device kicks the leak line by some 20 mV. Wide, so that at tens of
+* picoamperes it leaves the leak device 0.15 V or more.
+XMleakc mem thr cascode vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POSITIVE FEEDBACK
 * The sensing branch grows exponentially with mem and is mirrored back onto it
@@ -35,10 +39,12 @@ XMo2n spike spike_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * REFRACTORY
 * long, so the refractory node rises after mem has crossed the output stage
 XMrefon refractory spike_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* about 0.45 pF, so the wide range tops out below 3 kHz at ff_hot
+* about 0.45 pF, so the wide range tops out near 5 kHz at ff_hot
 XCref refractory vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* a fraction of the bias diode's current, for a refractory period near 0.3 ms
-XMrefoff refractory refr vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Half the refr diode's current, for a refractory period near 0.2 ms. The
+* top wide steps at ff_hot drive I_exc past a microampere, where only the
+* refractory's release still moves the rate.
+XMrefoff refractory refr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * long, so its leakage at rest stays well below the membrane leak
 XMreset mem refractory vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -49,9 +55,10 @@ XMreset mem refractory vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.
 * simulator taking long steps would otherwise find.
 XCkick mem spike sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* ESTIMATED WIRE LOADS
-Cwmem mem vss 4f
-Cwsense sense vss 2f
-Cwspike spike_b vss 2f
-Cwref refractory vss 2f
+* BIAS DECOUPLING
+* thr and refr are diodes at 2.5 nA, so 1.5 pF and 1 pF settle in tens of
+* microseconds. Both pass near mem in the layout, and thr also carries the
+* leak cascode's kick.
+XCthr thr vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCrefr refr vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 .ends neuron

@@ -267,6 +267,21 @@ def wake(report, path, park=None):
                       for name in BIASES)
     report.add("bias_settle_ms", 1e3 * bias_settle)
 
+    # bias kicks
+    # Peak to peak over the steady window, spikes included, line by line.
+    kicks = {}
+    for name in BIASES:
+        inside = (time >= release + 0.150) & (time <= release + 0.250)
+        if inside.sum() < 2:
+            report.miss(f"kick_{name}_mv", "no samples from 150 to 250 ms after release")
+            continue
+        kicks[name] = 1e3 * float(np.ptp(plot[name][inside]))
+        report.add(f"kick_{name}_mv", kicks[name])
+    if len(kicks) == len(BIASES):
+        report.add("bias_kick_mv", max(kicks.values()))
+    else:
+        report.miss("bias_kick_mv", "a bias line has no samples in the steady window")
+
     # input node
     diff = plot["diff"]
     if time[-1] < release + 0.250:
@@ -363,7 +378,8 @@ BENCHES = {
     "quiet": (quiet, ["fine_spikes", "wide_spikes"]),
     "power": (power, level_figures((5.0,)) + ["total_uw"]),
     "wake": (wake, ["settle_ms", "isi2_error_pct", "isi2_end_ms",
-                    "bias_settle_ms", "node_settle_ms", "volts_per_newton"]),
+                    "bias_settle_ms", "node_settle_ms", "volts_per_newton",
+                    "bias_kick_mv"] + [f"kick_{name}_mv" for name in BIASES]),
     "function": (function, ["rate_5n_hz", "park_error_fine_n", "park_error_wide_n",
                             "spike_width_us"]),
 }

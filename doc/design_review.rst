@@ -4,8 +4,16 @@ Design review
 The channel architecture was reviewed by reading and arithmetic before any
 circuit was built, working concrete cases through it. Each finding below held
 for the architecture, was fixed in it, and has the test or run named beside
-it. A second review of the architecture added S1 to S3. The status column says whether that test or run has been made,
-and with what result, on the schematic of this revision.
+it. A second reading added S1 to S3, and a third, of the first circuit and
+the changed architecture, added R10 to R16.
+
+The status column says what was run and what it read. "Schematic run" is
+``signoff sim`` of the named bench at tt, ss_cold and ff_hot on the
+schematic of the commit that carries this table. "Review run" is
+``make review``, one copy of the project a case with the patch under
+``tests/cases/review`` (or ``tests/faults``) applied, run once on the
+schematic outside CI. The README's results come from the extraction of the
+drawn channel in CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,87 +26,160 @@ and with what result, on the schematic of this revision.
      - Test or run
      - Status
    * - R1
-     - With equal feedback sections and a fine idle ratio of 0.5, the 0 to 2 N
-       wide step adds under one e-fold, so the wide range cannot fire at 2 N.
+     - With equal feedback sections and a fine idle ratio of 0.5, the 0 to 2
+       N wide step adds under one e-fold, so the wide range cannot fire at 2
+       N.
      - serious
-     - B is one unit and A three units, with B central. Wide has its own idle
-       ratio (0.6 to 0.8 at tt), set by the offset leg that RANGE switches,
+     - B is one unit and A two units, with B central. Wide has its own idle
+       ratio (0.6 to 0.75 at tt), set by the offset leg that RANGE switches,
        and the refractory period is well under 1 ms.
      - wide and idle in the wide range at all three corners; wide idle over
        20 seeds
-     - wide and idle run at all three corners and met (2 N rate 72, 18 and
-       84 Hz in the CI run of commit 0a0c4a1). The 20-seed wide idle run has not been made.
+     - Schematic run: the 2 N rate is 89.8, 28.3 and 265 Hz at tt, ss_cold
+       and ff_hot, wide idle 0 spikes at each. Review run (review-seeds): 0
+       spikes in both ranges in every one of 20 seeds at tt and at ff_hot.
    * - R2
      - The drive of the input stage is 0.75 V at ss_cold against 1.0 V at tt,
        and the MIM is 12 % high there, so a 25 Hz/N tt design misses 15 Hz/N
        at ss_cold.
      - serious
-     - A tt target of at least 35 Hz/N and at least 18 Hz/N shown at ss_cold,
-       with a table of parked gate voltage, drive and exponent
+     - A tt target of at least 78 Hz/N (R15) and at least 18 Hz/N shown at
+       ss_cold, with a table of parked gate voltage, drive and exponent
      - fine at ss_cold and ff_hot; the corner bench
-     - Run. 98.3, 21.7 and 215 Hz/N at tt, ss_cold and ff_hot (CI run of
-       commit 0a0c4a1); the corner
-       table is in the README.
+     - Schematic run: 199, 52.0 and 554 Hz/N at tt, ss_cold and ff_hot. The
+       corner table is in the README.
    * - R3
-     - The mismatch budget counted four of some fifteen devices in the current
-       ratio, so a 20-seed run reads above 8 % with a probability near 0.3.
+     - The mismatch budget counted four of some fifteen devices in the
+       current ratio, so a 20-seed run reads above 8 % with a probability
+       near 0.3.
      - serious
      - Every device in the ratio budgeted, the I_off sink at 100 um2 and the
        others at 170 um2 (PMOS) or 56 um2 (NMOS)
      - fine over 20 seeds at tt (the matching row)
-     - Run, not met. The first cut is not yet at these sizes and reads 0.119
-       (CI run of commit 0a0c4a1).
+     - Schematic run: sigma/mean of the fine slope 0.046 at tt over 20 seeds
+       (0.063 at ss_cold and 0.046 at ff_hot, not required).
    * - R4
      - Hold and wake judged at the gate, which the loop holds within
        microvolts, would read solver noise.
      - serious
-     - Input-node charge read at ``diff`` in newtons, tightened reltol, abstol
-       and chgtol, settling judged after the fitted leakage slope
-     - hold with the switch's junction area doubled in a test copy; hold at
-       reltol 1e-4 and 1e-6
-     - hold and wake run at every corner. The doubled-junction copy and the
-       reltol comparison have not run.
+     - Input-node charge read at ``diff`` in newtons, tightened abstol,
+       chgtol and vntol, settling judged after the fitted leakage slope
+     - hold with the switch junction doubled in a test copy; hold at reltol
+       1e-4 and 1e-6
+     - Review runs at ff_hot: with the gate-side junction doubled (0.29 to
+       0.58 um2, before the contact setback) drift_n rose from 0.140 to 0.370
+       N, 5 N fine from 0.029 to 0.076 N and 0 N from 7.7e-5 to 1.5e-4 N.
+       reltol 1e-4, 1e-5 and 1e-6 read 0.1395, 0.1396 and 0.1397 N, so the
+       bench now runs at the configuration's 1e-5.
    * - R5
-     - The reset switch's junction leaks 60 to 90 fA at ff_hot, so a staircase
+     - The reset switch junction leaks 60 to 90 fA at ff_hot, so a staircase
        from one reset reads the low levels near zero.
      - serious
-     - Every level from its own park, short windows, and the reset switch in
-       its own n-well tied to ``diff``
+     - Every level from its own park, short windows, and a T-switch (R10)
      - fine and wide at ff_hot; once outside CI at ff, 1.62 V, 70 C
-     - fine and wide run at ff_hot and met; holding reads 0.037 N in 100 ms.
-       Under force the same junction is reverse-biased and the node loses
-       about 9 N/s at 5 N, which fails both wake rows at ff_hot (open). The
-       run at 1.62 V has not been made.
+     - Schematic run: fine and wide met at ff_hot. At ff, 1.62 V, 70 C
+       (``make crossings``) fine reads 182 Hz/N and the least wide step 109.5
+       Hz.
    * - R6
-     - Default gmin across the reset switch's junction unloads the gate by
-       1 N every 35 to 93 ms and can pass idle falsely.
+     - Default gmin across the reset switch junction unloads the gate by 1 N
+       every 35 to 93 ms and can pass idle falsely.
      - serious
      - gmin = 1e-15 for every bench, junction areas on every device
      - idle at tt with the idle ratio raised to 1.2 in a test copy must fail
-     - gmin and junction areas are in. The test copy has not run.
+     - Review run (tests/faults/idle_ratio.patch, the transconductor at 121
+       um): 28 spikes in fine and 72 in wide in 1 s, so idle fails. The same
+       patch is the circuit fault of the configuration.
    * - R7
      - ``C = 'expression'`` moves no charge and ``ddt`` diverges in a loop.
      - serious
      - The taxel in charge form
      - taxel bench through 0, 5 and 0 N at 1 ns and 100 us maximum steps,
        within 0.1 %; wide at a 10 ns maximum step
-     - taxel bench run at every corner, 0.06 % worst. The 10 ns wide run has
-       not been made.
+     - Taxel bench in CI. Review runs of the wide bench cut to power-up, 10
+       ms at 0 N and 60 ms at 2 N: 89.86 Hz at 2 N at the bench's 20 us step;
+       the same cut at a 10 ns step did not finish within signoff sim's 30
+       minutes, so this check is still open and listed.
    * - R8
      - The loop bench with RESET high measured the parked follower.
      - serious
      - .ac with the switch off and a bench-only 1 Tohm path, its pole
        printed, both ranges
      - loop at every corner
-     - Run. 79.8 degrees at tt (worst of both ranges), path pole 0.057 Hz.
+     - Schematic run: 84.2, 82.8 and 85.5 degrees at tt, ss_cold and ff_hot
+       (worst range), path pole 0.048 Hz.
    * - R9
      - A uniform 1.2 s dwell over 11 wide levels costs 6 to 24 CPU minutes.
      - serious
      - Each level's dwell from its slowest expected rate, each level from its
        own park
      - time of the wide bench at ff_hot
-     - Run. 89, 48 and 114 s of analysis time at tt, ss_cold and ff_hot in
-       the CI run of commit 0a0c4a1, at a 20 us maximum step, against 180 s.
+     - Schematic run: 152, 75 and 235 s of analysis time at tt, ss_cold and
+       ff_hot on a loaded machine, against a budget of 180 s. The rates at
+       ff_hot now reach 4.7 kHz (R14), and the windows above 8 N were cut to
+       25 ms.
+   * - R10
+     - The reset switch well on ``diff`` is reverse-biased by the force, so a
+       held 5 N reads as falling at ff_hot and both wake rows miss there.
+     - serious
+     - T-switch: gate-side PMOS in a well on ``park``, middle node clamped to
+       ``park`` while RESET is low, diff-side PMOS in a well on ``diff``
+     - hold at ff_hot as the worst of 0 N, 5 N fine and 20 N wide; both wake
+       rows at ff_hot
+     - Schematic run: hold 0.140 N at ff_hot (20 N wide; 0.029 N at 5 N fine,
+       7.7e-5 N at 0 N). Wake at ff_hot settles in 1.43 ms and the second
+       interval is 1.4 % off.
+   * - R11
+     - Each spike kicks ``leak``, ``thr`` and ``refr`` by 20 to 50 mV peak to
+       peak.
+     - moderate
+     - A cascode on the leak device, the leak diode eight units to the
+       neuron's one, 1 pF on ``thr`` and 0.5 pF on ``refr``
+     - project row bias_kick, at most 5 mV at 5 N, every corner
+     - Schematic run: 2.67, 2.10 and 3.14 mV at tt, ss_cold and ff_hot.
+   * - R12
+     - The T-switch moves the leakage to 0 N, where the park twins mismatch
+       biases the gate-side junction and can fire the idle rows within a
+       second at ff_hot.
+     - serious
+     - Mp_diff and its park twin both 24/8 um (192 um2), interdigitated in
+       the layout; the gate-side device a single finger
+     - idle and quiet at ff_hot over 20 seeds, once
+     - Review run (review-seeds): idle 0 spikes in both ranges in all 20
+       seeds at ff_hot; quiet 0 spikes in 2 s in both ranges in every seed.
+   * - R13
+     - A 1 mV settling band cannot hold on a line that each spike moves by up
+       to 5 mV.
+     - moderate
+     - Biases judged on samples just before each spike; the kick is its own
+       figure
+     - wake at every corner, printing both
+     - Schematic run: bias settling 1.10, 1.06 and 1.43 ms and kicks as in
+       R11.
+   * - R14
+     - A refractory period near 1 ms flattens the top wide step at ff_hot.
+     - moderate
+     - Refractory current raised to half the refr diode's, near 0.2 ms at
+       ff_hot, with A at two units
+     - wide at ff_hot, printing the top step
+     - Schematic run: least wide step at ff_hot 8.3 Hz, at 18 to 20 N. Two
+       earlier attempts are in the failure notes.
+   * - R15
+     - At 0.5 N the neuron stays below the leak, so the ss_cold slope is
+       about 0.22 of tt and a matching resize at 35 Hz/N would land near 8
+       Hz/N.
+     - serious
+     - tt target of at least 78 Hz/N, at least 18 Hz/N at ss_cold
+     - fine at every corner after the matching resize
+     - Schematic run: 199 Hz/N at tt and 52.0 Hz/N at ss_cold, a ratio of
+       0.26.
+   * - R16
+     - The wide idle row fails under mismatch at the first cut's 11.9 %
+       spread.
+     - serious
+     - The matching areas of R3, and a wide idle ratio of 0.75 or less at tt
+     - idle over 20 seeds at tt and at ff_hot
+     - Review run (review-seeds): no spike in any of 20 seeds at tt or
+       ff_hot; the wide idle ratio is 0.64 at tt (corner bench).
    * - S1
      - A four-cycle park is too short at ss_cold. After a range change
        ``diff`` is still some 7.5 N off its park point after four cycles,
@@ -110,7 +191,7 @@ and with what result, on the schematic of this revision.
      - function at every corner
      - Run at all three corners. At ss_cold ``diff`` is 7.5 N off four cycles
        after the range change, within 0.1 N after 2.1 ms, and 0.0003 N off at
-       the release.
+       the release (first cut). The schematic run now reads 3e-5 to 6e-5 N.
    * - S2
      - The top is a netlist of instances, so no extracted netlist holds both
        SPIKE and the gate net, and their coupling reads zero.
@@ -118,7 +199,9 @@ and with what result, on the schematic of this revision.
      - One klayout.db script places and routes the leaf layouts as one
        ``dattap`` cell, and DRC, LVS and extraction run on that cell.
      - extracted rows from the assembled cell
-     - Not built yet; listed as open.
+     - Built. Every row of the channel's configuration runs on the extraction
+       of ``dattap``, and the extracted capacitance from SPIKE and its inverse
+       to the gate net is a project row.
    * - S3
      - A park under load makes the present force the new zero, and nothing
        tells the user.

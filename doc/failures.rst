@@ -86,7 +86,8 @@ Cause
 Fix
    The kick is part of normal operation, not a bias that has failed to
    settle, so the wake bench reads the biases whole up to the first spike
-   and then once an interval, 0.1 ms before each spike.
+   and then once an interval, 0.1 ms before each spike. The kick itself is
+   now the row bias_kick (see the entry below).
 
 Input node leaks under force at ff_hot
 --------------------------------------
@@ -103,8 +104,15 @@ Cause
    and reverse-biases that junction, and the node then loses about 9 N/s.
 
 Fix
-   Open. A T-switch whose inner device and well are held at a copy of the
-   park voltage would keep the junction near zero bias under force as well.
+   The reset switch is now a T-switch. The gate-side PMOS has its own n-well
+   on ``park``, the output of a diode-connected twin of the input device at
+   the same current density, and a small NMOS clamps the middle node to
+   ``park`` while RESET is low. The diff-side PMOS keeps its well on
+   ``diff``. Both twins are 24/8 um, so their mismatch, which now sets the
+   junction's bias at 0 N, stays near 1.9 mV at 3 sigma. The hold bench
+   takes the worst of 0 N, 5 N in fine and 20 N in wide at ff_hot and
+   reads 0.14 N, set by 20 N in wide (``signoff sim``, schematic), and
+   the wake rows read 1.43 ms and 1.4 % at ff_hot.
 
 Wake intervals counted during the force ramp
 --------------------------------------------
@@ -194,10 +202,12 @@ Cause
    Two gate-source voltages in series at the cold, slow corner.
 
 Fix
-   The stack devices are 32/2, which lowers their gate-source voltage in
-   weak inversion. The sink still has only 0.11 V at ss_cold (corner bench,
-   ``signoff sim``), the edge of saturation. The replica's sink sits at the
-   same point, so the idle ratio holds, but the margin is thin.
+   The stack devices are 88/4 um, which lowers their gate-source voltage in
+   weak inversion, and the sink is a 10/10 um unit. The sink has 0.145 V at
+   ss_cold (corner bench, ``signoff sim``), the edge of saturation. The
+   replica's sink sits at the same point, so the idle ratio holds (0.42 in
+   fine and 0.63 in wide at ss_cold), and the idle rows over 20 seeds are
+   kept in the design review table.
 
 Long nFET ratios unreliable
 ---------------------------
@@ -223,3 +233,85 @@ Cause
 
 Fix
    Long devices stay below 20 um.
+
+
+Leak line kicked through the cascode
+------------------------------------
+
+Symptom
+   With a cascode on the leak device, the leak line still swung 10.1 mV
+   peak to peak between spikes at 5 N and thr 4.8 mV (wake bench at tt,
+   ``signoff sim``), against the row bias_kick of 5 mV.
+
+Cause
+   The reset pulls the membrane to VSS after every spike, and the cascode
+   then pulls the leak device's drain from 0.16 V to 0 with it. Tying that
+   drain to a fixed source removed the kick, and changing the device's
+   shape at the same area (8/8, 16/4, 32/2 and 3/20 um) left it between 8.5
+   and 14.8 mV, so the charge scales with the device's area as the line's
+   own capacitance does.
+
+Fix
+   The leak diode is now eight units and the neuron's device one, fed by a
+   replica that carries 16 times I_exc at rest, so the line is stiffer and
+   settles faster. thr got 1 pF of decoupling. The worst kick is now 3.1 mV
+   (wake bench at ff_hot, schematic). Four units read 4.3 mV at tt.
+
+Top wide step flat at ff_hot
+----------------------------
+
+Symptom
+   With the refractory current of the first cut, the wide rate at ff_hot
+   stopped rising above 12 N (700 Hz), and the least step read -0.81 Hz
+   (wide bench, ``signoff sim``, schematic).
+
+Cause
+   At ff_hot and 16 N or more, I_exc passes a microampere and the level
+   stage's current falls below a picoampere, so ``vin`` slews for longer
+   than a window and the rate is set by the refractory period alone.
+
+Attempts
+   1. Feedback A cut from three units to two, so wide has 3/2 of the fine
+      feedback, and the refractory current raised from a 24th to a quarter
+      of the refr diode's: top step 2.84 Hz at 18 N (ceiling 2.4 kHz).
+   2. Refractory current raised to half the diode's current (a 2/2 um
+      device): top step 9.7 Hz, later 8.3 Hz with the other sizes final.
+
+Fix
+   The second attempt. The wide rate at ff_hot now tops out near 4.7 kHz,
+   and the wide bench's windows above 8 N were cut from 35 ms to 25 ms to
+   hold its CPU time.
+
+Neuron step error at ss_cold
+----------------------------
+
+Symptom
+   The neuron alone fed 100 nA at ss_cold fires some intervals early at the
+   spiking benches' 20 us maximum step: the worst interval reads 8.4 % off
+   the mean of the 1 us run with the refractory current at a quarter of the
+   diode's, and 16.6 % with the final sizes (neuron_step bench,
+   ``signoff sim``).
+
+Cause
+   At ss_cold the membrane creeps towards the positive feedback's onset
+   while the DPI pair hands the current to its threshold side, so a long
+   step that lands near the onset fires the spike some 7 us early
+   (hand run of the neuron at ss_cold, 100 nA, 20 us step: intervals of
+   196.5 to 198.6 us among 205.2 us).
+
+Attempts
+   1. A 10 us step in a copy of the bench: 3.6 % (refractory current at
+      half the diode's).
+   2. A stronger refractory charge device (0.42/4 and 0.42/2 um): 20.6 %
+      and 22.2 %.
+   3. thr raised by some 25 and 50 mV (its diode 1/8 and 1/16 um): 13.2 %
+      and 11.7 %.
+
+Fix
+   None in the circuit. The row is judged on the extraction of the drawn
+   neuron, whose wiring loads the membrane and the refractory node, and
+   there it reads 0.33, 0.14 and 0.18 % at tt, ss_cold and ff_hot (a full
+   ``signoff run`` of the working tree before the final CI run). The
+   schematic still fires early at ss_cold, so the margin rests on the
+   drawn parasitics.
+

@@ -200,7 +200,8 @@ def test_wake(tmp_path, capsys):
     assert figures["settle_ms"] == figures["node_settle_ms"]
 
 
-def test_wake_bias_kicked_by_spikes(tmp_path, capsys):
+@pytest.mark.parametrize("leak_kick, thr_kick", [(0.01, 0.004), (0.004, 0.01)])
+def test_wake_bias_kicked_by_spikes(tmp_path, capsys, leak_kick, thr_kick):
     steady = list(0.053 + 0.01 * np.arange(25))
     spikes = [0.020, 0.032, 0.043] + steady
     bench = Transient(step=1e-3)
@@ -210,21 +211,28 @@ def test_wake_bias_kicked_by_spikes(tmp_path, capsys):
                                 for t in np.arange(kick - 50e-6, kick + 300e-6, 2e-6)}
                                | set(np.arange(release, release + 10e-3, 1e-6)))
 
-    def leak(t):
-        # a 10 mV kick at every spike, gone within 0.2 ms, and a slow tail of 2 ms
-        value = 0.2 + 0.005 * np.exp(-np.maximum(t - release, 0) / 2e-3)
-        for kick in kicks:
-            value = value - np.where(t >= kick, 0.01 * np.exp(-np.maximum(t - kick, 0) / 30e-6), 0.0)
-        return value
+    def kicked(level, size, tail):
+        # a kick at every spike, gone within 0.2 ms, and a slow tail of 2 ms
+        def line(t):
+            value = level + tail * np.exp(-np.maximum(t - release, 0) / 2e-3)
+            for kick in kicks:
+                value = value - np.where(t >= kick, size * np.exp(-np.maximum(t - kick, 0) / 30e-6), 0.0)
+            return value
+        return line
 
     constant = {name: (lambda t, v=v: np.full_like(t, v))
-                for name, v in (("nbias", 0.3), ("offset", 0.8), ("thr", 0.5), ("refr", 0.25))}
+                for name, v in (("nbias", 0.3), ("offset", 0.8), ("refr", 0.25))}
     diff = lambda t: 0.9 + 0.05 * np.clip((t - release - 0.5e-3) / 1e-3, 0, 1)
-    bench.write(tmp_path / "wake.raw", {"diff": diff, "leak": leak, **constant})
+    bench.write(tmp_path / "wake.raw", {"diff": diff, "leak": kicked(0.2, leak_kick, 0.005),
+                                        "thr": kicked(0.5, thr_kick, 0.0), **constant})
 
     code, figures, err = run("wake", tmp_path / "wake.raw", capsys)
     assert code == 0, err
     assert figures["bias_settle_ms"] == pytest.approx(2 * np.log(5), rel=1e-3)
+    assert figures["kick_leak_mv"] == pytest.approx(1e3 * leak_kick, rel=1e-3)
+    assert figures["kick_thr_mv"] == pytest.approx(1e3 * thr_kick, rel=1e-3)
+    assert figures["kick_nbias_mv"] == 0
+    assert figures["bias_kick_mv"] == pytest.approx(10.0, rel=1e-3)
 
 
 # FUNCTION
