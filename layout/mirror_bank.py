@@ -28,20 +28,6 @@ def depth(fingers):
     return 0.9 + TRACK + (gates - 1) * (TRACK + 0.3)
 
 
-def joins(fingers):
-    gates = {gate for _, gate, _ in fingers}
-    diffusions = {net for left, _, right in fingers for net in (left, right)}
-    count = len(gates & diffusions)
-    return 0.6 * count + 0.2 if count else 0.0
-
-
-def even(area):
-    """Grow a box to whole 10 nm sizes, so ring contacts centre on the grid."""
-    width = round(area.width() / kit.GRID) % 2
-    height = round(area.height() / kit.GRID) % 2
-    return kit.box(area.left, area.bottom, area.right + width * kit.GRID, area.top + height * kit.GRID)
-
-
 def strip(ring, below, above, kind):
     """Tap strip across a ring between two rows."""
     y = kit.snap((below.box.top + above.box.bottom) / 2)
@@ -52,7 +38,7 @@ def place(kind, size, pattern, devices, left, floor, reach=0.0):
     """Row with its box's lower left corner at (left, floor)."""
     fingers = kit.orient(pattern, devices)
     w, l = size
-    x = left + reach + kit.IMPLANT + joins(fingers)
+    x = left + reach + kit.IMPLANT + kit.joins(fingers)
     row = kit.mosfet_row(cell, kind, w, l, fingers, x, floor + depth(fingers),
                          track_width=TRACK, reach=reach)
     for track in sum(row.tracks.values(), []):
@@ -88,7 +74,7 @@ units = place("nfet", OFFSET, "d123ARORA456d", {
     **chain,
 }, 0.0, floor)
 
-nmos_ring = kit.tap_ring(cell, even(units.box + sink.box + switch.box), "p")
+nmos_ring = kit.tap_ring(cell, kit.even(units.box + sink.box + switch.box), "p")
 strip(nmos_ring, sink, units, "p")
 kit.tie(cell, units.track("vss"), nmos_ring)
 
@@ -103,7 +89,7 @@ for name, drain, gate, source in [("stack", "offset", "offset", "stack"),
         "d": (source, source, source),
         "A": (drain, gate, source),
     }, left + kit.TAP + 0.5, floor)
-    ring = kit.well(cell, even(row.box))
+    ring = kit.well(cell, kit.even(row.box))
     kit.tie(cell, row.track(source), ring)
     lower[name] = (row, ring)
     left = ring.outer.right + WELL_GAP
@@ -136,7 +122,7 @@ mirror = {
 unit_low = place("pfet", UNIT, "dABCTRBAd", mirror, left, replica.box.top + GAP)
 unit_high = place("pfet", UNIT, "dABRTCBAd", mirror, left, unit_low.box.top + GAP)
 
-vdd_ring = kit.well(cell, even(upper.box + replica.box + unit_low.box + unit_high.box))
+vdd_ring = kit.well(cell, kit.even(upper.box + replica.box + unit_low.box + unit_high.box))
 for below, above in ((upper, replica), (replica, unit_low), (unit_low, unit_high)):
     strip(vdd_ring, below, above, "n")
 kit.tie(cell, upper.track("vdd"), vdd_ring)
@@ -146,7 +132,7 @@ left = vdd_ring.outer.right + 0.6 + kit.TAP + 0.5
 floor = vdd_ring.outer.bottom + kit.TAP + 0.5
 threshold = single("nfet", THRESHOLD, 1, "thr", "thr", "vss", left, floor)
 refractory = single("nfet", REFRACTORY, 1, "refr", "refr", "vss", threshold.box.right + 1.0, floor)
-island = kit.tap_ring(cell, even(threshold.box + refractory.box), "p")
+island = kit.tap_ring(cell, kit.even(threshold.box + refractory.box), "p")
 kit.tie(cell, threshold.track("vss"), island, sides=("left",))
 kit.tie(cell, refractory.track("vss"), island, sides=("right",))
 
@@ -154,7 +140,7 @@ kit.tie(cell, refractory.track("vss"), island, sides=("right",))
 outline = nmos_ring.outer + vdd_ring.outer + island.outer
 for _, ring in lower.values():
     outline = outline + ring.outer
-substrate = kit.tap_ring(cell, even(outline), "p", margin=0.7)
+substrate = kit.tap_ring(cell, kit.even(outline), "p", margin=0.7)
 edge = substrate.outer
 for side in ("left", "right", "bottom"):
     inner, outer = nmos_ring.sides[side], substrate.sides[side]

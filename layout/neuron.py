@@ -47,20 +47,6 @@ def depth(fingers):
     return 1.3 + (gates - 1) * 0.7
 
 
-def joins(fingers):
-    gates = {gate for _, gate, _ in fingers}
-    diffusions = {net for left, _, right in fingers for net in (left, right)}
-    count = len(gates & diffusions)
-    return 0.6 * count + 0.2 if count else 0.0
-
-
-def even(area):
-    """Grow a box to whole 10 nm sizes, so ring contacts centre on the grid."""
-    width = round(area.width() / kit.GRID) % 2
-    height = round(area.height() / kit.GRID) % 2
-    return kit.box(area.left, area.bottom, area.right + width * kit.GRID, area.top + height * kit.GRID)
-
-
 def natural(size, fingers):
     w, l = size
     sd = kit.snap(max(0.29, 0.48 - l))
@@ -72,7 +58,7 @@ def place(kind, size, fingers, left, floor):
     """Row with its box's lower left corner at (left, floor), tracks at least SPAN long."""
     w, l = size
     reach = kit.snap(max(0.3, (SPAN - natural(size, fingers)) / 2))
-    x = left + reach + kit.IMPLANT + joins(fingers)
+    x = left + reach + kit.IMPLANT + kit.joins(fingers)
     row = kit.mosfet_row(cell, kind, w, l, fingers, x, floor + depth(fingers), reach=reach)
     for track in sum(row.tracks.values(), []):
         row.box = row.box + track
@@ -133,7 +119,7 @@ top = max(box.top for box in (exc_box, nmos_box, pmos_box, output_box))
 
 
 def band(content):
-    return even(kit.box(content.left, 0.0, content.right, top))
+    return kit.even(kit.box(content.left, 0.0, content.right, top))
 
 
 exc_well = kit.well(cell, band(exc_box))

@@ -322,3 +322,18 @@ def tap_strip(cell, area, kind):
     if kind == "n":
         rect(cell, "nwell", area.enlarged(WELL, WELL))
     return area
+
+
+def joins(fingers):
+    """Room left of a row for the straps that join a net's gate and diffusion tracks."""
+    gates = {gate for _, gate, _ in fingers}
+    diffusions = {net for left, _, right in fingers for net in (left, right)}
+    count = len(gates & diffusions)
+    return 0.6 * count + 0.2 if count else 0.0
+
+
+def even(area):
+    """Grow a box to whole 10 nm sizes, so ring contacts centre on the grid."""
+    width = round(area.width() / GRID) % 2
+    height = round(area.height() / GRID) % 2
+    return box(area.left, area.bottom, area.right + width * GRID, area.top + height * GRID)
