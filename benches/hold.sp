@@ -9,8 +9,9 @@
 * 5 ms after release, is divided by the shift of diff for one more newton at
 * that force, read 4 ms after the step.
 * reltol stays at the configuration's 1e-5: at ff_hot 1e-4 and 1e-6 read
-* the same drift within 0.2 %, and 1e-6 nearly doubles the run.
-.options abstol=1e-16 chgtol=1e-20 vntol=1e-9
+* the same drift within 0.2 %, and 1e-6 nearly doubles the run. vntol stays
+* at its default, since a tighter one held the 20 N run over half an hour.
+.options abstol=1e-16 chgtol=1e-20
 
 * TIMING
 .param park = 5m edge = 5n ramp = 1m
