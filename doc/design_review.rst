@@ -62,15 +62,19 @@ drawn channel in CI.
      - Hold and wake judged at the gate, which the loop holds within
        microvolts, would read solver noise.
      - serious
-     - Input-node charge read at ``diff`` in newtons, tightened abstol,
-       chgtol and vntol, settling judged after the fitted leakage slope
+     - Input-node charge read at ``diff`` in newtons, tightened abstol and
+       chgtol, settling judged after the fitted leakage slope
      - hold with the switch junction doubled in a test copy; hold at reltol
        1e-4 and 1e-6
-     - Review runs at ff_hot: with the gate-side junction doubled (0.29 to
-       0.58 um2, before the contact setback) drift_n rose from 0.140 to 0.370
-       N, 5 N fine from 0.029 to 0.076 N and 0 N from 7.7e-5 to 1.5e-4 N.
-       reltol 1e-4, 1e-5 and 1e-6 read 0.1395, 0.1396 and 0.1397 N, so the
-       bench now runs at the configuration's 1e-5.
+     - Review runs at ff_hot, made on the hold bench as it was then (its
+       three levels in one deck, each from its own park, the 20 N level after
+       a range change under park): with the gate-side junction doubled (0.29
+       to 0.58 um2, before the contact setback) drift_n rose from 0.140 to
+       0.370 N, 5 N fine from 0.029 to 0.076 N and 0 N from 7.7e-5 to 1.5e-4
+       N. reltol 1e-4, 1e-5 and 1e-6 read 0.1395, 0.1396 and 0.1397 N, so the
+       bench runs at the configuration's 1e-5. The bench now runs each level
+       as its own deck from power-up, and vntol is at its default (see the
+       failure notes); on the schematic the 20 N level then reads 0.229 N.
    * - R5
      - The reset switch junction leaks 60 to 90 fA at ff_hot, so a staircase
        from one reset reads the low levels near zero.
@@ -125,9 +129,13 @@ drawn channel in CI.
        ``park`` while RESET is low, diff-side PMOS in a well on ``diff``
      - hold at ff_hot as the worst of 0 N, 5 N fine and 20 N wide; both wake
        rows at ff_hot
-     - Schematic run: hold 0.140 N at ff_hot (20 N wide; 0.029 N at 5 N fine,
-       7.7e-5 N at 0 N). Wake at ff_hot settles in 1.43 ms and the second
-       interval is 1.4 % off.
+     - Schematic run of the bench as it was then (three levels in one deck):
+       hold 0.140 N at ff_hot (20 N wide; 0.029 N at 5 N fine, 7.7e-5 N at 0
+       N). With each level its own deck from power-up: 0.229 N at 20 N wide
+       on the schematic, and 1.2e-4 N at 0 N and 0.047 N at 5 N fine on the
+       extraction (CI run of commit d59a440). Wake at ff_hot settles in 1.41
+       ms and the second interval is 3.0 % off (extraction, CI run of commit
+       474ec84).
    * - R11
      - Each spike kicks ``leak``, ``thr`` and ``refr`` by 20 to 50 mV peak to
        peak.

@@ -111,8 +111,9 @@ Fix
    ``diff``. Both twins are 24/8 um, so their mismatch, which now sets the
    junction's bias at 0 N, stays near 1.9 mV at 3 sigma. The hold bench
    takes the worst of 0 N, 5 N in fine and 20 N in wide at ff_hot and
-   reads 0.14 N, set by 20 N in wide (``signoff sim``, schematic), and
-   the wake rows read 1.43 ms and 1.4 % at ff_hot.
+   reads 0.229 N, set by 20 N in wide (``signoff sim``, schematic), and the
+   wake rows read 1.41 ms and 3.0 % at ff_hot on the extraction (CI run of
+   commit 474ec84).
 
 Wake intervals counted during the force ramp
 --------------------------------------------
@@ -315,3 +316,25 @@ Fix
    schematic still fires early at ss_cold, so the margin rests on the
    drawn parasitics.
 
+
+Hold bench over its time on the extraction
+------------------------------------------
+
+Symptom
+   On the extraction of the drawn channel the hold bench at ff_hot had not
+   finished after 30 minutes, in two full ``signoff run`` passes (the
+   working tree before CI, and the clean clone of the first commit with the
+   layout), so the holding row gave no value.
+
+Cause
+   At 20 N in wide the neuron fires near 4.7 kHz, and at a vntol of 1e-9
+   each spike costs many small steps. The three levels also ran one after
+   another in one deck.
+
+Fix
+   The three levels now run side by side, each its own ngspice run from its
+   own park, and vntol is back at its default. abstol and chgtol stay tight,
+   since the leakage is a few femtoamperes. On the schematic at ff_hot, vntol
+   1e-9 and the default read the same drift at 0 N and 5 N in fine
+   (1.15e-4 N and 0.0474 N), and the 20 N level takes 413 s with the default
+   and reads 0.229 N (``signoff sim`` of copies of the bench).

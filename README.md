@@ -6,6 +6,8 @@ spike rate comes out. The channel spikes only under force and stays silent at
 rest from 1.62 to 1.98 V and 0 to 70 C, so an untouched taxel costs no more
 than its bias.
 
+![dattap layout](doc/dattap_layout.png)
+
 The taxel's sensing plate sits on the gate of a common-source PMOS input
 stage. Feedback capacitors from the stage output `diff` back to the gate hold
 the gate at the balance point where the reset switch parked it, so the charge
@@ -34,9 +36,9 @@ power-up, on a range change and on request.
 | VSS | supply | ground | |
 | TAXEL | analog | gate | the taxel's sensing plate; its driven plate is at VSS |
 | IREF | analog | VDD | 5 nA sunk from this pin into the mirror bank's PMOS diode |
-| RESET | input | VDD | high parks the input stage, gate shorted to `diff` |
+| RESET | input | VDD | high parks the input stage, gate shorted to `diff` through the T-switch |
 | RANGE | input | VDD | low selects fine (0 to 5 N), high selects wide (0 to 20 N); changes only while RESET is high |
-| SPIKE | output | VDD | one full-swing high pulse per spike, 0.27 to 0.81 us wide |
+| SPIKE | output | VDD | one full-swing high pulse per spike |
 
 The sequencer `dattap_seq` drives RESET and RANGE.
 
@@ -59,105 +61,148 @@ on a refresh. Ready says only that the park is over and the biases have
 settled; it does not confirm a valid zero. Select wide before gripping above
 5 N, since a range change under load erases the force that is present.
 
+## Key parameters
+
+| Parameter | Value |
+|:--|:--|
+| Process | SKY130, nfet_01v8, pfet_01v8 and cap_mim_m3_1 |
+| Supply, temperature | 1.62 to 1.98 V, 0 to 70 C |
+| Ranges | fine 0 to 5 N (feedback A, two units), wide 0 to 20 N (A and B, three units) |
+| Feedback unit | cap_mim_m3_1, 11.35 x 11.35 um, about 0.26 pF |
+| Reference current | 5 nA |
+| Channel area | 41,816 um2 (238.17 x 175.57 um) |
+| Power at 5 N, tt | 0.216 uW |
+
 ## Results
 
-Every row of the specification with its limit and its figure at each
-corner. All figures come from the schematic with estimated wire loads, in the
-`signoff run` that `.ci/run` made on a clean clone of commit 0a0c4a1; no block is
-drawn yet. Power and matching are specified at tt alone, holding and the quiet
-rows at ff_hot alone.
+Every row of the specification with its limit and its figure at each corner.
+Every figure comes from the extraction of the drawn and assembled channel
+(`dattap` with its five leaves, capacitance only), in the `signoff run` that
+`.ci/run` made on a clean clone of commit 474ec84, whose circuits and layout are those of this commit. The netlist column is the one
+that `spec/values.csv` names for the figure, and "configured" is the
+configuration's, which here is the extraction. Power and matching are
+specified at tt alone, holding and the quiet rows at ff_hot alone. The model
+and the sequencer's flow come later and are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |:--|:--|--:|--:|--:|:--|
-| fine_slope (Hz/N) | >= 15 | 98.3 | 21.7 | 215.3 | yes |
-| fine_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | yes |
-| wide_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | yes |
-| wide_steps (Hz) | >= 3 | 70.2 | 16.4 | 50.9 | yes |
-| function_typical (Hz) | >= 67.5 | 448.6 | | | yes |
-| function (Hz) | >= 67.5 | 448.6 | 104.1 | 975.8 | yes |
-| holding (N) | <= 1 | | | 0.037 | yes |
-| wake_settle (ms) | <= 5 | 0.98 | 0.98 | 14.9 | no, ff_hot |
-| wake_isi (%) | <= 10 | 0.73 | 0.09 | 37.5 | no, ff_hot |
-| wake_isi_time (ms) | <= 60 | 6.8 | 28.8 | 3.0 | yes |
-| power (uW) | <= 0.6 | 0.234 | | | yes |
-| matching (sigma/mean) | <= 0.08 | 0.119 | | | no |
-| stability (deg) | >= 60 | 79.8 | 78.3 | 81.3 | yes |
-| model_agreement (%) | <= 10 | | | | not built |
-| logic_bench (failures) | 0 | 0 | | | yes |
-| setup_slack, hold_slack (ns) | >= 0 | | | | not built |
-| route_violations | 0 | | | | not built |
-| force_noise (N, stretch) | <= 0.05 | 0.0084 | 0.0122 | 0.0062 | yes |
-| quiet_fine, quiet_wide (spikes in 2 s, stretch) | 0 | | | 0, 0 | yes |
+| fine_slope (Hz/N) | >= 15 | 153 | 39.0 | 441 | configured |
+| fine_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | configured |
+| wide_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | configured |
+| wide_steps (Hz) | >= 3 | 62.6 | 16.0 | 6.48 | configured |
+| function_typical (Hz) | >= 67.5 | 693 |  |  | configured |
+| function (Hz) | >= 67.5 | 693 | 182 | 1987 | configured |
+| holding (N) | <= 1 |  |  | see below | configured |
+| wake_settle (ms) | <= 5 | 1.1 | 1.06 | 1.41 | configured |
+| wake_isi (%) | <= 10 | 0.059 | 0.0023 | 2.99 | configured |
+| wake_isi_time (ms) | <= 60 | 4.78 | 16.8 | 2.08 | configured |
+| power (uW) | <= 0.6 | 0.216 |  |  | configured |
+| matching (sigma/mean) | <= 0.08 | 0.041 |  |  | configured |
+| stability (deg) | >= 60 | 84.5 | 83.1 | 85.8 | configured |
+| force_noise (N, stretch) | <= 0.05 | 0.0024 | 0.0032 | 0.0018 | configured |
+| quiet_fine (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
+| quiet_wide (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 
-The project adds rows of its own in the same run.
+The hold bench runs its three levels side by side since commit d59a440, and
+that commit's CI run read 1.2e-4 N at 0 N and 0.047 N at 5 N in fine on the
+extraction at ff_hot. Its 20 N level in wide had run for 25 minutes without
+finishing when this table was written; the same level reads 0.229 N on the
+schematic (`signoff sim`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Met |
+The channel's own configuration, `signoff/channel.toml`, holds the drawn cell
+to the function row on the same extraction, with zero DRC errors in KLayout
+and Magic and an LVS match in netgen. Its last full run on the working tree,
+before the bias decoupling of the neuron grew to its final size, read 693, 182
+and 1988 Hz at 5 N at tt, ss_cold and ff_hot and ended SIGNOFF PASS, with the
+planted gate-via fault caught by LVS.
+
+The project adds rows of its own, in the same run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |:--|:--|--:|--:|--:|:--|
-| taxel_charge (%) | <= 0.1 | 0.057 | | | yes |
-| park_return_fine (N) | <= 0.1 | 0.00015 | 0.00017 | 0.00018 | yes |
-| park_return_wide (N) | <= 0.1 | 0.00020 | 0.00028 | 0.00023 | yes |
-| exc_span (e-folds, stretch) | 2 to 3 | 3.17 | 2.47 | 4.22 | no, tt and ff_hot |
-| step_error (%) | <= 1 | 0.12 | 17.8 | 0.13 | no, ss_cold |
+| bias_kick (mV) | <= 5 | 3.39 | 2.63 | 4.26 | configured |
+| spike_coupling (fF) | <= 0.02 | 0 |  |  | configured |
+| spike_b_coupling (fF) | <= 0.02 | 0 |  |  | configured |
+| park_return_fine (N) | <= 0.1 | 0.0003 | 0.0004 | 0.00022 | configured |
+| park_return_wide (N) | <= 0.1 | 0.00063 | 0.00087 | 0.00045 | configured |
+| taxel_charge (%) | <= 0.1 | 0.057 |  |  | configured |
+| exc_span (e-folds, stretch) | 2 to 3 | 3.36 | 2.48 | 4.67 | configured |
+| step_error (%) | <= 1 | 0.263 | 0.138 | 0.195 | configured |
 
-The taxel check has no supply, so it runs at tt alone. The park-return rows
-start the function bench with the gate off balance and hold `diff` at every
-release to its DC park point, after the power-up park in fine and after a
-range change under park in wide. The span of I_exc has a budget of 2 to 3
-e-folds and gates nothing. The design runs longer at tt to keep the ss_cold
-slope.
-
-The step_error row runs the neuron alone at 1 nA and 100 nA, at the 20 us
-maximum step of the spiking benches and at 1 us, and holds each interval at
-20 us within 1 % of the mean at 1 us. Its figures are from `signoff sim` at
-each corner, after its windows were lengthened for ff_hot. At ss_cold and
-100 nA the neuron fires at 3 kHz, and its intervals scatter early at every
-step of 2 us or more. The channel at ss_cold stays below 1.0 kHz (the wide
-bench at 20 N), and there the neuron alone reads 0.18 % at 3 nA and 10 nA
-(hand run), so the ss_cold rows stand, but the row stays open.
-
-Force noise is an estimate from `.noise` of the input stage and level stage,
-referred to force; the neuron's own noise is not in it. Everything not yet met
-or not yet built is listed in `signoff/pending`, which CI prints.
-
-At ff_hot the input node loses about 9 N/s while 5 N is applied. The reset
-switch sits in its own n-well tied to `diff`, which keeps its junction on the
-gate near zero bias at rest (0.037 N in 100 ms), but under force `diff` rises
-by 0.25 V at 5 N and reverse-biases that junction. Both wake rows miss at ff_hot for
-this reason.
-
-The first cut does not yet use the matching sizes of the mismatch budget. The
-translinear loop devices are 4/4 to 32/2 um PMOS and 1/2 to 5/2 um NMOS units,
-the leak replica is half scale, and the offset sink is a 1/2 um unit, so the
-untrimmed fine slope spreads by 11.9 % over 20 seeds.
+The bias kick is the worst peak-to-peak swing of `nbias`, `offset`, `leak`,
+`thr` and `refr` between 150 and 250 ms after release at 5 N. The coupling
+rows read the extracted capacitance from SPIKE and from the neuron's inverted
+spike to the gate net; no capacitor was extracted between them, so both read
+0. The park-return rows start the function bench with the gate off balance
+and hold `diff` at every release to its DC park point. The span of I_exc has
+a budget of 2 to 3 e-folds and gates nothing; the design runs longer at tt
+and ff_hot to keep the ss_cold slope. The neuron's step error holds each
+interval of the neuron alone at the 20 us step within 1 % of the mean at
+1 us, at 1 nA and 100 nA. Force noise is an estimate from `.noise` of the
+input stage and level stage, referred to force.
 
 ## Parked gate voltage, drive and exponent
 
 The drive of the input stage is the parked gate voltage, since the driven
 plate is at VSS. The exponent is the number of e-folds of I_exc from 0.5 N to
 5 N in the fine range. The idle ratio is I_exc at 0 N over the saturated leak
-of the neuron. Figures from the corner bench in the same run of commit
-0a0c4a1.
+of the neuron. Figures from the corner bench in the same run, on the
+extraction.
 
 | Corner | Parked gate = drive (V) | diff at 5 N (mV) | I_exc at rest (pA) | e-folds, 0.5 to 5 N | Idle ratio fine | Idle ratio wide | Offset sink headroom (V) |
 |:--|--:|--:|--:|--:|--:|--:|--:|
-| tt | 0.843 | 163 | 14.1 | 3.17 | 0.51 | 0.73 | 0.42 |
-| ss_cold | 0.594 | 101 | 6.7 | 2.47 | 0.49 | 0.73 | 0.11 |
-| ff_hot | 1.123 | 247 | 26.1 | 4.22 | 0.48 | 0.67 | 0.80 |
+| tt | 0.910 | 164 | 20.5 | 3.36 | 0.38 | 0.55 | 0.470 |
+| ss_cold | 0.665 | 107 | 14.4 | 2.48 | 0.35 | 0.52 | 0.152 |
+| ff_hot | 1.187 | 242 | 28.6 | 4.67 | 0.40 | 0.57 | 0.858 |
 
-The offset sink has only 0.11 V at ss_cold, the edge of saturation. Its
-replica in the leak path sits at the same point, so the idle ratio holds, but
-the margin is thin. The spike pulse at 5 N is 0.42, 0.81 and 0.27 us wide at
-tt, ss_cold and ff_hot (function bench, same run).
+The offset sink has least headroom at ss_cold, the edge of saturation. Its
+replica in the leak path sits at the same point, so the idle ratio holds, and
+both idle rows read no spike over 20 seeds at tt and ff_hot on the schematic
+(`make review`). The extraction lowers I_exc at rest by some 15 % against
+the schematic, so the wide idle ratio sits below its 0.6 to 0.75 budget at
+tt while both wide rows still hold.
+
+## Crossings
+
+Each block's shortest bench also ran once, outside CI, at the crossings of
+the supply and temperature ranges and with the passives skewed against the
+transistors (`make crossings`, schematic). `doc/crossings.rst` has the whole
+table.
+
+| Corner | Rate at 5 N (Hz) | Phase margin (deg) | Step error (%) | Drive (V) |
+|:--|--:|--:|--:|--:|
+| ss, 1.62 V, 0 C | 359 | 84.4 | 3.75 | 0.662 |
+| ff, 1.62 V, 70 C | 833 | 83.9 | 0.15 | 0.828 |
+| ss, passives low | 1280 | 85.8 | 0.18 | 0.897 |
+| ff, passives high | 657 | 82.6 | 0.14 | 0.918 |
+
+At ff, 1.62 V, 70 C the fine slope is 182 Hz/N and the least wide step
+109.5 Hz. The schematic neuron's step error at ss, 1.62 V, 0 C misses its
+1 % as it does at ss_cold on the schematic; on the extraction that row is
+met.
 
 ## Layout
 
-No block is drawn yet. Each leaf block will get one klayout.db script under
-`layout/`, the input stage first, with A and B as one common-centroid array of
-equal MIM units and a ring of dummies. A further script places and routes the
-five leaf layouts as one `dattap` cell, and DRC, LVS and extraction run on that
-cell, so that the coupling between blocks is extracted. No digital line may run
-beside or over the gate net, and the extracted SPIKE-to-gate capacitance must
-stay below 0.02 fF.
+Every block is drawn by its own klayout.db script under `layout/`, and
+`layout/dattap.py` places the five leaves and wires them as the top cell
+`dattap` (238.17 x 175.57 um, 41,816 um2). The input stage holds A and B as
+one row A B A of equal MIM units inside a ring of twelve dummies, so both
+sections share a centroid. Mp_diff and its park twin are interdigitated with
+dummies at the ends, as are their sinks. The mirror bank draws each matched
+group as one interdigitated or common-centroid row with dummies: the PMOS
+unit mirror, the offset sink units with the wide chain split around them, the
+stack with its replica and the leak replica's output, and the eight leak diode
+units. Devices whose wells sit on their own source (the lower stack devices
+and the level stage's Mp2) have their own n-wells.
+
+RESET and RANGE reach the input stage on the side away from the gate, and the
+neuron sits in the far corner, so no digital line runs beside or over the
+gate net. The extraction of the assembled cell holds 0 fF from
+SPIKE and 0 fF from its inverse to the gate net (rows
+spike_coupling and spike_b_coupling).
+
+The figure at the top is generated from `build/gds/dattap.gds` by
+`make layout-plot`.
 
 ## Files
 
@@ -165,26 +210,32 @@ stay below 0.02 fF.
 |:--|:--|
 | Blocks, one subcircuit each | `cells/input_stage.spice`, `level_stage.spice`, `transconductor.spice`, `neuron.spice`, `mirror_bank.spice` |
 | Top, instances only | `cells/dattap.spice` |
+| Layout scripts | `layout/*.py`, primitives in `layout/sky130.py` |
 | Sequencer | `rtl/dattap_seq.sv`, bench `tb/dattap_seq_tb.sv` |
-| Benches | `benches/*.sp`, taxel in `benches/taxel.spice` |
-| Rate extractor and post scripts | `dattap/` |
-| Sign-off configuration and open items | `signoff/dattap.toml`, `signoff/pending` |
-| Review table and design failures | `doc/design_review.rst`, `doc/failures.rst` |
+| Benches | `benches/*.sp`, taxel in `benches/taxel.spice`, crossings in `benches/crossings.toml` |
+| Rate extractor, post scripts, coupling reader | `dattap/` |
+| Sign-off configurations and open items | `signoff/dattap.toml`, `signoff/channel.toml`, `signoff/pending` |
+| Planted faults and review copies | `tests/faults/`, `tests/cases/review/` |
+| Review table, crossings, design failures | `doc/design_review.rst`, `doc/crossings.rst`, `doc/failures.rst` |
 
 ## Building and testing
 
 The project needs ngspice with its XSPICE code models (d_cosim), Icarus
-Verilog, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 kit
-under `PDK_ROOT`, and the sign-off command `signoff`, which judges every
-figure against the specification's limits. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is
-on the pending list.
+Verilog, Python 3 with numpy, scipy, matplotlib, pytest and the klayout
+module, the SKY130 kit under `PDK_ROOT`, Magic and netgen, and the sign-off
+command `signoff`, which runs DRC, LVS and extraction and judges every figure
+against the specification's limits. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that all that failed is on
+the pending list.
 
 | Command | What it does |
 |:--|:--|
 | `make` | builds the sequencer for d_cosim and prints the fine and wide rates at tt as a table |
+| `make layout` | draws every cell into `build/gds/` |
 | `make test` | runs the Python tests |
-| `make check` | runs the tests and `signoff run signoff/dattap.toml`, every bench at every corner |
+| `make check` | runs the tests, draws the layout and runs `signoff run` on `signoff/dattap.toml` and `signoff/channel.toml` |
+| `make review` | the review runs of `doc/design_review.rst`, outside CI |
+| `make crossings` | the crossings of `doc/crossings.rst`, outside CI |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
@@ -196,7 +247,7 @@ needs five spikes. At the low end of a slope or step (0 N and 0.5 N) the rate
 is (n + 1) / window, which can only overstate it. Every force level is reached
 from its own park at 0 N with the force ramped in 1 ms after release. Holding
 and settling are read as charge on the input node at `diff`, in newtons, with
-tightened solver tolerances. The loop is measured with the reset switch off
-and a bench-only 1 Tohm path from gate to `diff`. Every bench runs with gmin
-at 1e-15 and reltol at 1e-5, and every spiking bench takes at most 20 us a
-step.
+tightened abstol, chgtol and vntol. The loop is measured with the reset switch
+off and a bench-only 1 Tohm path from gate to `diff`. Every bench runs with
+gmin at 1e-15 and reltol at 1e-5, and every spiking bench takes at most 20 us
+a step.
