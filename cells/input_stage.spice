@@ -15,7 +15,7 @@ XMnpark park nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=6
 * FEEDBACK CAPACITORS
 * Units of about 0.26 pF, drawn as A B A in one row inside a ring of
 * dummies, so both sections share a centroid. A: two units on diff in both
-* ranges, which sets the fine span of I_exc near 3.2 e-folds at tt.
+* ranges, which sets the fine span of I_exc near 3.4 e-folds at tt.
 XCa1 gate diff sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
 XCa2 gate diff sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
 * B: one unit, its bottom plate switched by RANGE, so wide has 3/2 of the fine feedback

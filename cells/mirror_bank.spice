@@ -66,9 +66,9 @@ XMlkn7 leak leak vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 XMlkn8 leak leak vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NEURON BIASES
-* 2.5 nA each. thr sits some 0.45 V above vss for the threshold side of the
-* DPI pair and the leak cascode. The refractory device copies a 24th of the
-* refr diode's current.
+* 2.5 nA each. thr sits near 0.39 V at tt for the threshold side of the
+* DPI pair and the leak cascode. The neuron's refractory device, 2/2 um,
+* copies half of this 4/2 um diode's current.
 XMthp thr iref vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMthn thr thr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrfp refr iref vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12.5 ad=4.06 as=4.06 pd=28.58 ps=28.58

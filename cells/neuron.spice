@@ -15,7 +15,7 @@ XCmem mem vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XMleak cascode leak vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Cascode on thr: each spike swings mem across the rail, and without it the
 * leak device kicks the leak line by some 20 mV. Wide, so that at tens of
-* picoamperes it leaves the leak device 0.15 V or more.
+* picoamperes it leaves the leak device near 0.16 V at tt.
 XMleakc mem thr cascode vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POSITIVE FEEDBACK

@@ -9,7 +9,10 @@ the changed architecture, added R10 to R16.
 
 The status column says what was run and what it read. "Schematic run" is
 ``signoff sim`` of the named bench at tt, ss_cold and ff_hot on the
-schematic of the commit that carries this table. "Review run" is
+schematic, made during this work before the neuron's ``thr`` and ``refr``
+capacitors grew to their final 1.5 pF and 1 pF. "CI run" is the
+``signoff run`` of ``.ci/run`` on a clean clone of the named commit, on the
+extraction of the drawn channel. "Review run" is
 ``make review``, one copy of the project a case with the patch under
 ``tests/cases/review`` (or ``tests/faults``) applied, run once on the
 schematic outside CI. The README's results come from the extraction of the
@@ -131,19 +134,21 @@ drawn channel in CI.
        rows at ff_hot
      - Schematic run of the bench as it was then (three levels in one deck):
        hold 0.140 N at ff_hot (20 N wide; 0.029 N at 5 N fine, 7.7e-5 N at 0
-       N). With each level its own deck from power-up: 0.229 N at 20 N wide
-       on the schematic, and 1.2e-4 N at 0 N and 0.047 N at 5 N fine on the
-       extraction (CI run of commit d59a440). Wake at ff_hot settles in 1.41
-       ms and the second interval is 3.0 % off (extraction, CI run of commit
-       474ec84).
+       N). With each level its own deck from power-up, the CI run of commit
+       d59a440 reads 0.224 N at 20 N wide, 0.047 N at 5 N fine and 1.2e-4 N
+       at 0 N at ff_hot. Wake at ff_hot settles in 1.41 ms and the second
+       interval is 3.0 % off (CI run of commit 474ec84).
    * - R11
      - Each spike kicks ``leak``, ``thr`` and ``refr`` by 20 to 50 mV peak to
        peak.
      - moderate
      - A cascode on the leak device, the leak diode eight units to the
-       neuron's one, 1 pF on ``thr`` and 0.5 pF on ``refr``
+       neuron's one, 1.5 pF on ``thr`` and 1 pF on ``refr``
      - project row bias_kick, at most 5 mV at 5 N, every corner
-     - Schematic run: 2.67, 2.10 and 3.14 mV at tt, ss_cold and ff_hot.
+     - CI run of commit 474ec84: 3.39, 2.63 and 4.26 mV at tt, ss_cold and
+       ff_hot. The schematic run with 1 pF and 0.5 pF read 2.67, 2.10 and
+       3.14 mV, and the first extraction with those sizes 4.48, 3.46 and 5.66
+       mV, the swing coming onto thr and refr from the membrane's wiring.
    * - R12
      - The T-switch moves the leakage to 0 N, where the park twins mismatch
        biases the gate-side junction and can fire the idle rows within a
@@ -161,16 +166,17 @@ drawn channel in CI.
      - Biases judged on samples just before each spike; the kick is its own
        figure
      - wake at every corner, printing both
-     - Schematic run: bias settling 1.10, 1.06 and 1.43 ms and kicks as in
-       R11.
+     - CI run of commit 474ec84: bias settling 1.10, 1.06 and 1.41 ms at tt,
+       ss_cold and ff_hot, and the kicks as in R11.
    * - R14
      - A refractory period near 1 ms flattens the top wide step at ff_hot.
      - moderate
      - Refractory current raised to half the refr diode's, near 0.2 ms at
        ff_hot, with A at two units
      - wide at ff_hot, printing the top step
-     - Schematic run: least wide step at ff_hot 8.3 Hz, at 18 to 20 N. Two
-       earlier attempts are in the failure notes.
+     - CI run of commit 474ec84: least wide step at ff_hot 6.48 Hz, at 18 to
+       20 N (8.3 Hz in the schematic run). Two earlier attempts are in the
+       failure notes.
    * - R15
      - At 0.5 N the neuron stays below the leak, so the ss_cold slope is
        about 0.22 of tt and a matching resize at 35 Hz/N would land near 8

@@ -255,8 +255,28 @@ Cause
 Fix
    The leak diode is now eight units and the neuron's device one, fed by a
    replica that carries 16 times I_exc at rest, so the line is stiffer and
-   settles faster. thr got 1 pF of decoupling. The worst kick is now 3.1 mV
-   (wake bench at ff_hot, schematic). Four units read 4.3 mV at tt.
+   settles faster. thr got 1 pF of decoupling. The worst kick was then
+   3.1 mV (wake bench at ff_hot, schematic); four units read 4.3 mV at tt.
+   See the next entry for the drawn neuron.
+
+Bias kick over its row on the extraction
+----------------------------------------
+
+Symptom
+   The first full run on the extraction read a bias kick of 5.66 mV at
+   ff_hot (4.48 mV at tt), against 3.1 mV on the schematic, on ``thr`` and
+   ``refr`` (a ``signoff run`` of the working tree).
+
+Cause
+   In the drawn neuron the ``thr`` and ``refr`` lines pass near the
+   membrane: the extraction holds 2.5 fF from ``mem`` to ``thr`` and 3.0 fF
+   from ``mem`` to ``refr``, which the 1 pF and 0.5 pF on those lines did
+   not absorb.
+
+Fix
+   1.5 pF on ``thr`` and 1 pF on ``refr`` (the neuron's MIMs grew, its
+   transistors did not move). The CI run of commit 474ec84 reads 3.39, 2.63
+   and 4.26 mV at tt, ss_cold and ff_hot. The wiring itself was not moved.
 
 Top wide step flat at ff_hot
 ----------------------------
@@ -276,7 +296,9 @@ Attempts
       feedback, and the refractory current raised from a 24th to a quarter
       of the refr diode's: top step 2.84 Hz at 18 N (ceiling 2.4 kHz).
    2. Refractory current raised to half the diode's current (a 2/2 um
-      device): top step 9.7 Hz, later 8.3 Hz with the other sizes final.
+      device): top step 9.7 Hz, later 8.3 Hz on the schematic with the
+      other sizes final, and 6.48 Hz on the extraction (CI run of commit
+      474ec84).
 
 Fix
    The second attempt. The wide rate at ff_hot now tops out near 4.7 kHz,
@@ -333,8 +355,27 @@ Cause
 
 Fix
    The three levels now run side by side, each its own ngspice run from its
-   own park, and vntol is back at its default. abstol and chgtol stay tight,
-   since the leakage is a few femtoamperes. On the schematic at ff_hot, vntol
+   own park, and vntol is back at its default. The 20 N level is still the
+   longest run of CI: 2,320 s of analysis time on the extraction at ff_hot
+   in the CI run of commit d59a440, which read 0.224 N. abstol and chgtol
+   stay tight, since the leakage is a few femtoamperes. On the schematic at ff_hot, vntol
    1e-9 and the default read the same drift at 0 N and 5 N in fine
    (1.15e-4 N and 0.0474 N), and the 20 N level takes 413 s with the default
    and reads 0.229 N (``signoff sim`` of copies of the bench).
+
+Hold bench stopped by the solver at tt
+--------------------------------------
+
+Symptom
+   The hold bench at tt stopped with "Timestep too small" at 0.234 s, on the
+   taxel's charge source (``signoff sim``, schematic).
+
+Cause
+   The 6 N ramp back to 0 N ran just before the next park began, with the
+   loop integrating and the tolerances tightened.
+
+Fix
+   The ramp moved inside the park. The bench has since been split into one
+   deck a level, each starting parked at 0 N, so no force is removed while
+   the loop integrates.
+

@@ -169,9 +169,7 @@ def link(tracks, near, ends=()):
     options = sorted((kit.snap(low + k * kit.GRID) for k in range(steps)), key=lambda x: abs(x - near))
     x = next(x for x in options if all(abs(x - other) >= PITCH for other in clash))
     columns.append((x, bottom, top))
-    kit.rect(cell, "met3", kit.box(x - 0.25, bottom - 0.25, x + 0.25, top + 0.25))
-    for track in tracks:
-        kit.via_stack(cell, x, track.center().y, "met2", "met3")
+    kit.riser(cell, x, tracks, bottom, top)
     return x
 
 

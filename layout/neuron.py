@@ -158,9 +158,7 @@ def link(tracks, ends=(), near=None):
     bottom, top = min(ys), max(ys)
     x = free(low, high, bottom, top, low if near is None else near)
     used.append((x, bottom, top))
-    kit.rect(cell, "met3", kit.box(x - 0.25, bottom - 0.25, x + 0.25, top + 0.25))
-    for track in tracks:
-        kit.via_stack(cell, x, track.center().y, "met2", "met3")
+    kit.riser(cell, x, tracks, bottom, top)
     return x
 
 

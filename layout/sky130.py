@@ -232,6 +232,27 @@ class Ring:
     sides: dict   # left, right, bottom, top: met1 boxes
 
 
+def tap_lane(cell, area, kind, inset, along):
+    """Tap with implant, li, contacts and met1; contacts start inset from the ends.
+
+    along: the lane runs along x. li runs 0.08 past the end contacts.
+    """
+    implant = "nsdm" if kind == "n" else "psdm"
+    half = CUT["licon"] / 2
+    rect(cell, "tap", area)
+    rect(cell, implant, area.enlarged(IMPLANT, IMPLANT))
+    middle = area.center()
+    if along:
+        lane = box(area.left + inset, middle.y - half, area.right - inset, middle.y + half)
+        rect(cell, "li", lane.enlarged(0.08, 0))
+    else:
+        lane = box(middle.x - half, area.bottom + inset, middle.x + half, area.top - inset)
+        rect(cell, "li", lane.enlarged(0, 0.08))
+    cuts(cell, "licon", lane)
+    cuts(cell, "mcon", lane)
+    rect(cell, "met1", area)
+
+
 def tap_ring(cell, inner, kind, margin=0.5):
     """Tap ring around inner grown by margin: kind "n" (ntap in its own n-well) or "p" (ptap)."""
     inside = inner.enlarged(margin, margin)
@@ -242,22 +263,10 @@ def tap_ring(cell, inner, kind, margin=0.5):
         "left": box(outer.left, outer.bottom, inside.left, outer.top),
         "right": box(inside.right, outer.bottom, outer.right, outer.top),
     }
-    implant = "nsdm" if kind == "n" else "psdm"
-    half = CUT["licon"] / 2
+    # contacts stay off the corners, where the sides overlap
     for name, side in sides.items():
-        rect(cell, "tap", side)
-        rect(cell, implant, side.enlarged(IMPLANT, IMPLANT))
-        middle = side.center()
-        # li runs 0.08 past the end contacts, and the tap 0.12 past them
-        if name in ("bottom", "top"):
-            lane = box(side.left + 0.2, middle.y - half, side.right - 0.2, middle.y + half)
-            rect(cell, "li", lane.enlarged(0.08, 0))
-        else:
-            lane = box(middle.x - half, side.bottom + TAP + 0.2, middle.x + half, side.top - TAP - 0.2)
-            rect(cell, "li", lane.enlarged(0, 0.08))
-        cuts(cell, "licon", lane)
-        cuts(cell, "mcon", lane)
-        rect(cell, "met1", side)
+        along = name in ("bottom", "top")
+        tap_lane(cell, side, kind, 0.2 if along else TAP + 0.2, along)
     if kind == "n":
         rect(cell, "nwell", outer.enlarged(WELL, WELL))
     return Ring(inside, outer, sides)
@@ -305,20 +314,7 @@ def tap_strip(cell, area, kind):
 
     Contacts stay 0.35 um from the ends, so a strip may abut a tap ring's side.
     """
-    implant = "nsdm" if kind == "n" else "psdm"
-    half = CUT["licon"] / 2
-    rect(cell, "tap", area)
-    rect(cell, implant, area.enlarged(IMPLANT, IMPLANT))
-    middle = area.center()
-    if area.width() >= area.height():
-        lane = box(area.left + 0.35, middle.y - half, area.right - 0.35, middle.y + half)
-        rect(cell, "li", lane.enlarged(0.08, 0))
-    else:
-        lane = box(middle.x - half, area.bottom + 0.35, middle.x + half, area.top - 0.35)
-        rect(cell, "li", lane.enlarged(0, 0.08))
-    cuts(cell, "licon", lane)
-    cuts(cell, "mcon", lane)
-    rect(cell, "met1", area)
+    tap_lane(cell, area, kind, 0.35, area.width() >= area.height())
     if kind == "n":
         rect(cell, "nwell", area.enlarged(WELL, WELL))
     return area
@@ -337,3 +333,10 @@ def even(area):
     width = round(area.width() / GRID) % 2
     height = round(area.height() / GRID) % 2
     return box(area.left, area.bottom, area.right + width * GRID, area.top + height * GRID)
+
+
+def riser(cell, x, tracks, bottom, top):
+    """A met3 run at x from bottom to top, with a via2 onto each met2 track."""
+    rect(cell, "met3", box(x - 0.25, bottom - 0.25, x + 0.25, top + 0.25))
+    for track in tracks:
+        via_stack(cell, x, track.center().y, "met2", "met3")

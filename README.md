@@ -92,7 +92,7 @@ and the sequencer's flow come later and are listed in `signoff/pending`.
 | wide_steps (Hz) | >= 3 | 62.6 | 16.0 | 6.48 | configured |
 | function_typical (Hz) | >= 67.5 | 693 |  |  | configured |
 | function (Hz) | >= 67.5 | 693 | 182 | 1987 | configured |
-| holding (N) | <= 1 |  |  | see below | configured |
+| holding (N) | <= 1 |  |  | 0.224 | configured |
 | wake_settle (ms) | <= 5 | 1.1 | 1.06 | 1.41 | configured |
 | wake_isi (%) | <= 10 | 0.059 | 0.0023 | 2.99 | configured |
 | wake_isi_time (ms) | <= 60 | 4.78 | 16.8 | 2.08 | configured |
@@ -103,11 +103,10 @@ and the sequencer's flow come later and are listed in `signoff/pending`.
 | quiet_fine (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 | quiet_wide (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 
-The hold bench runs its three levels side by side since commit d59a440, and
-that commit's CI run read 1.2e-4 N at 0 N and 0.047 N at 5 N in fine on the
-extraction at ff_hot. Its 20 N level in wide had run for 25 minutes without
-finishing when this table was written; the same level reads 0.229 N on the
-schematic (`signoff sim`).
+The holding figure comes from the CI run of commit d59a440, where the hold
+bench first ran its three levels side by side: 1.2e-4 N at 0 N, 0.047 N at
+5 N in fine and 0.224 N at 20 N in wide, at ff_hot. The 20 N level took
+2,320 s of analysis time, which holds CI above its 30-minute aim.
 
 The channel's own configuration, `signoff/channel.toml`, holds the drawn cell
 to the function row on the same extraction, with zero DRC errors in KLayout
