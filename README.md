@@ -110,10 +110,12 @@ bench first ran its three levels side by side: 1.2e-4 N at 0 N, 0.047 N at
 
 The channel's own configuration, `signoff/channel.toml`, holds the drawn cell
 to the function row on the same extraction, with zero DRC errors in KLayout
-and Magic and an LVS match in netgen. Its last full run on the working tree,
-before the bias decoupling of the neuron grew to its final size, read 693, 182
-and 1988 Hz at 5 N at tt, ss_cold and ff_hot and ended SIGNOFF PASS, with the
-planted gate-via fault caught by LVS.
+and Magic and an LVS match in netgen. In the CI run of commit d59a440 it read
+693, 182 and 1987 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted
+gate-via fault in LVS, and ended SIGNOFF PASS. The same run ended SIGNOFF
+OPEN for `signoff/dattap.toml`, open only on the rows of `signoff/pending`,
+and took 57.6 minutes of wall time and 3.06 hours of CPU time on 8 cores,
+with other simulations sharing the machine for its first part.
 
 The project adds rows of its own, in the same run.
 
