@@ -4,8 +4,9 @@ wide: rate at 0 to 20 N in 2 N steps, each level from its own park
 .include $ROOT/cells/dattap.spice
 
 * TIMING
-* Each dwell is six intervals at the slowest corner's expected rate plus
-* 15 to 50 ms. The 0 N window is long, since (n + 1) / window overstates it.
+* Each dwell holds six intervals at the slowest corner's rate (ss_cold) and
+* at least 15 ms more. The 0 N window is long, since (n + 1) / window
+* overstates it.
 .param park = 5m ramp = 1m edge = 5n settle = 0.1m
 .param d0 = 500m d2 = 400m d4 = 120m d6 = 60m d8 = 40m
 .param d10 = 25m d12 = 25m d14 = 25m d16 = 25m d18 = 25m d20 = 25m
