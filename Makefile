@@ -10,6 +10,7 @@ all: transfer
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # TYPICAL TRANSFER
 transfer: seq-vvp
@@ -21,11 +22,16 @@ transfer: seq-vvp
 test: seq-vvp
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, so one verdict never hides the other.
+# Both configurations run side by side, so one verdict never hides the other
+# and CI stays near half an hour. Each log is printed whole once both end.
 check: test layout
+	mkdir -p build
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CHANNEL) || status=1; \
+	$(SIGNOFF) run $(CONFIG) > build/check_dattap.log 2>&1 & dattap=$$!; \
+	$(SIGNOFF) run $(CHANNEL) > build/check_channel.log 2>&1 & channel=$$!; \
+	wait $$dattap || status=1; \
+	wait $$channel || status=1; \
+	cat build/check_dattap.log build/check_channel.log; \
 	exit $$status
 
 # REVIEW RUNS
@@ -67,6 +73,45 @@ crossings: seq-vvp
 	$(SIGNOFF) sim benches/crossings.toml corner loop neuron_step function \
 	  --corner ss_low_cold,ff_low_hot,ss_passives_low,ff_passives_high --out $(CROSSINGS)/blocks
 	$(SIGNOFF) sim benches/crossings.toml fine wide --corner ff_low_hot --out $(CROSSINGS)/transfer
+
+# MODEL RECORDS
+# Outside CI. Each writes its record under doc/ with the command and commit,
+# failures included, and fails when a run or a figure is missing.
+MODEL_CORNERS := tt,ss_cold,ff_hot
+SWEEP := build/sweep
+YIELD := build/yield
+
+.PHONY: sweep yield
+sweep: seq-vvp layout
+	rm -rf $(SWEEP)
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --out $(SWEEP)/model || status=1; \
+	$(SIGNOFF) sim $(CONFIG) fine wide --corner $(MODEL_CORNERS) --samples 0 --out $(SWEEP)/benches || status=1; \
+	$(PYTHON) -m dattap.records sweep $(SWEEP)/model doc/sweep.csv --benches $(SWEEP)/benches \
+	  --command "make sweep" || status=1; \
+	exit $$status
+
+# The transistors' 20 seeds are the matching row's own run, at tt.
+yield: seq-vvp layout
+	rm -rf $(YIELD)
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --out $(YIELD)/model || status=1; \
+	$(SIGNOFF) sim $(CONFIG) fine --corner tt --out $(YIELD)/seeds || status=1; \
+	$(PYTHON) -m dattap.records yield $(YIELD)/model doc/yield.csv --seeds $(YIELD)/seeds \
+	  --command "make yield" || status=1; \
+	exit $$status
+
+# PLOTS
+# The transfer and mismatch plots draw the records of make sweep and make
+# yield. The wake plot runs the wake bench on the extraction at tt.
+PLOTS := build/plots
+
+.PHONY: plots
+plots: seq-vvp layout layout-plot
+	rm -rf $(PLOTS)
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --out $(PLOTS)
+	$(PYTHON) -m dattap.plots --sweep doc/sweep.csv --yield-record doc/yield.csv \
+	  --wake $(PLOTS)/spec/wake/tt/wake.raw --out doc
 
 clean:
 	rm -rf build .pytest_cache

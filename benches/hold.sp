@@ -11,7 +11,10 @@
 * reltol stays at the configuration's 1e-5: at ff_hot 1e-4 and 1e-6 read
 * the same drift within 0.2 %, and 1e-6 nearly doubles the run. vntol stays
 * at its default, since a tighter one held the 20 N run over half an hour.
-.options abstol=1e-16 chgtol=1e-20
+* abstol stays at 10 fA, the leakage budget: at 0.1 fA and 1e-20 C the
+* 20 N run at ff_hot took 39 minutes against 6, and the three levels read
+* within 2.2 % of these settings.
+.options abstol=1e-14 chgtol=1e-18
 
 * TIMING
 .param park = 5m edge = 5n ramp = 1m

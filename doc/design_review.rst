@@ -159,6 +159,10 @@ drawn channel in CI.
      - idle and quiet at ff_hot over 20 seeds, once
      - Review run (review-seeds): idle 0 spikes in both ranges in all 20
        seeds at ff_hot; quiet 0 spikes in 2 s in both ranges in every seed.
+       The model carries the twins' mismatch to a 0 N hold figure through
+       the off T-switch's conductance from the input stage's block run:
+       0.040 N at the 99.9th percentile of 2,000 samples at ff_hot
+       (``make yield``).
    * - R13
      - A 1 mV settling band cannot hold on a line that each spike moves by up
        to 5 mV.
@@ -223,4 +227,4 @@ drawn channel in CI.
      - The taxel must be unloaded during every park, ready does not confirm a
        valid zero, and wide is selected before gripping above 5 N.
      - documentation
-     - In the README's signal interface. The datasheet is not written yet.
+     - In the README's signal interface and the datasheet's park rules.

@@ -379,3 +379,66 @@ Fix
    deck a level, each starting parked at 0 N, so no force is removed while
    the loop integrates.
 
+
+Hold bench holding CI over its aim
+----------------------------------
+
+Symptom
+   With the three levels side by side, the 20 N level on the extraction at
+   ff_hot still took 2,351 s of analysis time in the CI run of commit
+   4c45156, and CI took 56.4 minutes against its 30.
+
+Cause
+   abstol at 0.1 fA and chgtol at 1e-20 C made ngspice take many small steps
+   through each of some 450 spikes at 4 kHz. The drift at diff needs tight
+   charge tolerances, not a current tolerance far below the leakage itself.
+
+Fix
+   abstol is 10 fA, the leakage budget, and chgtol 1e-18 C. Hand runs of that
+   CI run's own decks with only the option line changed read 0.2245 N at
+   20 N in 372 s (was 0.2241 N in 2,351 s), 0.0456 N at 5 N in fine in 190 s
+   (was 0.0466 N in 374 s) and 1.21e-4 N at 0 N, the same as before. reltol
+   1e-4 alone read 0.2216 N in 576 s.
+
+Neuron equation of the model missing the neuron
+-----------------------------------------------
+
+Symptom
+   The first model took the neuron as one membrane charge per interval on
+   the input current above the leak, plus a fixed refractory period. Fitted
+   to ten runs of the neuron alone, it missed them by up to 20.7 % at tt, and
+   the model's rate at 5 N in fine read 817 Hz against the channel's 694 Hz
+   (17.8 %, ``signoff sim`` of the model bench at tt on the extraction).
+
+Cause
+   The charge per spike grows with the input current. The positive feedback
+   must outgrow the input before it fires, so the firing point rises, and
+   the DPI pair hands part of the current to its threshold side as the
+   membrane nears it. I/f of the runs rose from 1.0 pC at 0.2 nA to 4.7 pC
+   at 13 nA.
+
+Fix
+   The charge per spike is Q (I / 1 nA)^b, fitted with the leak and the
+   refractory period (b near 0.3). The fit holds the runs within 4 % above
+   twice the leak, and the model's rate at 5 N reads within 2.4 % of the
+   channel at every corner.
+
+Level stage sweep with false points
+-----------------------------------
+
+Symptom
+   A quadratic in ln I_exc over the wide span missed the level stage's sweep
+   by 400 % at ff_hot, and the model's idle ratio in wide read 2.4.
+
+Cause
+   The ``.dc`` sweep converged now and then to a false point near 160 uA,
+   where diff comes within 0.3 V of VDD and I_1 of the level stage is below a
+   picoampere. There vin has almost no pull, and the real channel's vin
+   slews for longer than any window.
+
+Fix
+   I_exc is kept as a table of ln I_exc at 5 mV steps of diff over the
+   working span, exponential between points. A point off the median of its
+   four neighbours by more than 20 % is dropped and counted in the bench's
+   output, and a sweep that drops more than a tenth fails. Neuron runs above
+   1 uA are left out of the fit.

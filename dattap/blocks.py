@@ -1,0 +1,455 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import model, raw, taxel
+from .spikes import rate, spike_times
+from .windows import pick, windows
+
+TROUBLE = re.compile(r"Timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                     r"^\s*Error\b|^\s*error:|failed!|no such vector", re.M | re.I)
+PLACEHOLDER = re.compile(r"@(\w+)@")
+PROBE = re.compile(r"^XMsgate\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", re.M)
+DEVICE = re.compile(r"^(XM\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", re.M)
+MIM = re.compile(r"^XCa1\s.*?\bw=([\d.]+)\s+l=([\d.]+)", re.M)
+KIT_MISMATCH = {
+    "avt_nfet_vum": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
+    "avt_pfet_vum": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
+    "mim_per_um": "sw_mm_cmim",
+}
+STEPS = 10
+PARK = 5e-3  # s
+RAMP = 0.2e-3  # s, each force step
+DWELL = 0.3e-3  # s
+EXC_V = 0.5  # V, exc where the neuron's input diode holds it
+NEAR_LEAK = (1.5, 2.0, 2.5, 3.0, 4.0)  # times I_exc at 0 N in fine, to bracket the leak
+FINE_CHECK = (1.0, 2.0, 3.0, 4.0, 5.0)
+WIDE_CHECK = (2.0, 4.0, 8.0, 14.0, 20.0)
+PARALLEL = 4
+# Where the DC sweep gives I_exc above this, I_1 is below a picoampere and vin
+# slews for longer than any window, so the channel never reaches it.
+CEILING = 1e-6  # A
+LONGEST = 0.8  # s, a neuron run
+
+
+class BlockError(Exception):
+    """A block simulation that failed or read wrong."""
+
+
+# DECKS
+
+class Runner:
+    def __init__(self, root, folder, header, netlist):
+        self.root, self.folder = Path(root), Path(folder)
+        self.header, self.netlist = header, netlist
+
+    def deck(self, source, name, params, subs=None):
+        text = Path(self.root, source).read_text()
+        title, _, body = text.partition("\n")
+        lines = [line for line in body.splitlines()
+                 if not line.strip().lower().startswith(".include $root/cells/")
+                 and line.strip().lower() != ".end"]
+        body = "\n".join(lines).replace("$ROOT", str(self.root))
+        subs = dict(subs or {}, out=name)
+        body = PLACEHOLDER.sub(lambda m: str(subs[m.group(1)]), body)
+        text = "\n".join([f"{title} ({name})", f'.include "{self.header}"',
+                          f'.include "{self.netlist}"']
+                         + [f".param {k} = {v:.12g}" for k, v in params.items()]
+                         + [body, ".end", ""])
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def run(self, path):
+        log = path.with_suffix(".log")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                  stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        trouble = TROUBLE.search(text)
+        if done.returncode != 0 or trouble:
+            what = trouble.group(0).strip() if trouble else f"exit {done.returncode}"
+            raise BlockError(f"{path.name}: ngspice: {what}; see {log}")
+        return log
+
+    def many(self, jobs):
+        """Run (source, name, params, subs) decks side by side."""
+        paths = [self.deck(*job) for job in jobs]
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            list(pool.map(self.run, paths))
+
+
+def one(path, plotname=None):
+    try:
+        return raw.read_one(path, plotname)
+    except raw.RawError as error:
+        raise BlockError(str(error)) from None
+
+
+# MIRROR BANK
+
+def bias(runner, vdd):
+    figures = {}
+    for span in ("fine", "wide"):
+        runner.run(runner.deck("benches/model/bias.sp", f"bias_{span}", {"wide": span == "wide"}))
+        plot = one(runner.folder / f"bias_{span}.raw")
+        values = {name: plot[name] for name in ("iref", "nbias", "offset", "leak", "thr", "refr")}
+        if any(len(v) != 2 for v in values.values()):
+            raise BlockError("bias: expected two points of the reference sweep")
+        figures[span] = {name: float(v[0]) for name, v in values.items()}
+        figures[span]["nut_pfet_v"] = float(values["iref"][0] - values["iref"][1]) / math.log(1.01)
+        figures[span]["nut_nfet_v"] = float(values["nbias"][1] - values["nbias"][0]) / math.log(1.01)
+    return figures
+
+
+# INPUT STAGE
+
+def staircase(top):
+    levels = np.linspace(0.0, top, STEPS + 1)
+    points = [(0.0, 0.0), (PARK + 0.1e-3, 0.0)]
+    reads = [PARK + 0.1e-3 + DWELL]
+    t = PARK + 0.1e-3 + DWELL
+    points.append((t, 0.0))
+    for level in levels[1:]:
+        t += RAMP
+        points.append((t, level))
+        t += DWELL
+        points.append((t, level))
+        reads.append(t)
+    return levels, np.array(reads), " ".join(f"{a:.9g} {b:.9g}" for a, b in points), t
+
+
+def probe_line(root):
+    text = Path(root, "cells", "input_stage.spice").read_text()
+    found = PROBE.search(text)
+    if not found:
+        raise BlockError("cells/input_stage.spice: no XMsgate line to copy for the T-switch probe")
+    return f"XMprobe probe_gate vdd probe_park probe_park {found.group(1)}"
+
+
+def input_stage(runner, vdd, biases):
+    jobs, shapes = [], {}
+    for span, top in (("fine", 5.0), ("wide", 20.0)):
+        levels, reads, steps, stop = staircase(top)
+        shapes[span] = (levels, reads)
+        params = {"wide": span == "wide", "nbias": biases[span]["nbias"],
+                  "offset": biases[span]["offset"], "park": PARK, "park_v": vdd / 2}
+        jobs.append(("benches/model/input.sp", f"input_{span}", params,
+                     {"steps": steps, "stop": f"{stop + 0.1e-3:.9g}", "probe": probe_line(runner.root)}))
+    return jobs, shapes
+
+
+def read_input(path, levels, reads):
+    plot = one(path)
+    time = plot["time"]
+    gate = float(np.interp(PARK - 0.1e-3, time, plot["gate"]))
+    diff = np.interp(reads, time, plot["diff"])
+    switch = abs(float(plot["i(vprobe_gate)"][-1])) / 10e-3
+    return gate, diff, switch
+
+
+# LEVEL STAGE AND TRANSCONDUCTOR
+
+def level_job(vdd, biases, span, park, top_shift):
+    offset = biases[span]["offset"]
+    low, high = park - 0.03, min(vdd - 0.01, park + 1.1 * top_shift + 0.03)
+    return ("benches/model/level.sp", f"level_{span}", {"offset": offset, "exc": EXC_V},
+            {"low": f"{low:.4f}", "high": f"{high:.4f}", "lifted": f"{offset + 1e-3:.9g}"})
+
+
+def read_level(folder, span):
+    base = one(Path(folder, f"level_{span}.raw"))
+    lifted = one(Path(folder, f"level_{span}_lifted.raw"))
+    diff = base["diff"]
+    current = np.abs(base["i(vexc)"])
+    raised = np.abs(lifted["i(vexc)"])
+    if np.any(current <= 0) or np.any(raised <= 0) or len(raised) != len(current):
+        raise BlockError(f"level_{span}: I_exc is zero or the sweeps differ in length")
+
+    # A .dc point now and then converges to a false solution far off its
+    # neighbours. Such points are dropped, and a sweep with many fails.
+    kept = smooth(np.log(current)) & smooth(np.log(raised))
+    if kept.mean() < 0.9:
+        raise BlockError(f"level_{span}: {np.sum(~kept)} of {len(kept)} sweep points off their neighbours")
+    return diff[kept], current[kept], raised[kept], int(np.sum(~kept))
+
+
+def smooth(values, tolerance=0.2):
+    """True where a point lies within tolerance of the median of its four neighbours."""
+    padded = np.pad(values, 2, mode="edge")
+    neighbours = np.stack([padded[k:k + len(values)] for k in (0, 1, 3, 4)])
+    return np.abs(values - np.median(neighbours, axis=0)) <= tolerance
+
+
+def exc_table(diff, current, park, top_shift):
+    """ln I_exc at 5 mV steps of diff over the working span, and the worst error
+    of the piecewise exponential against the 1 mV sweep."""
+    x = diff - park
+    used = (x >= -0.02) & (x <= 1.1 * top_shift + 0.02)
+    over = np.flatnonzero(used & (current > CEILING))
+    if over.size:
+        used[over[0] + 1:] = False
+    if used.sum() < 20:
+        raise BlockError(f"level: only {used.sum()} sweep points over the working span of diff")
+    x, log_current = x[used], np.log(current[used])
+    table = np.arange(x[0], x[-1], 5e-3)
+    table = np.append(table, x[-1]) if x[-1] - table[-1] > 1e-4 else table
+    values = np.interp(table, x, log_current)
+    error = float(np.max(np.abs(np.exp(np.interp(x, table, values) - log_current) - 1)))
+    return [float(v) for v in table], [float(v) for v in values], error
+
+
+# NEURON
+
+def neuron_jobs(biases, currents, stops, tag=""):
+    b = biases["fine"]
+    jobs = []
+    for k, (current, stop) in enumerate(zip(currents, stops)):
+        params = {"leak": b["leak"], "thr": b["thr"], "refr": b["refr"], "current": current}
+        jobs.append(("benches/model/neuron.sp", f"neuron{tag}_{k}", params, {"stop": f"{stop:.6g}"}))
+    return jobs
+
+
+def neuron_rate(path, settle):
+    plot = one(path)
+    time = plot["time"]
+    times = spike_times(time, plot["spike"], plot["vdd"])
+    times = times[times > settle]
+    if len(times) < 5:
+        return None, len(times)
+    return rate(times, times[0], time[-1]).hz, len(times)
+
+
+def fit_neuron(currents, rates):
+    currents, rates = np.asarray(currents), np.asarray(rates, dtype=float)
+    firing = np.isfinite(rates)
+    if firing.sum() < 5:
+        raise BlockError(f"neuron: only {firing.sum()} input currents gave five spikes, five needed")
+    low = max([0.0] + list(currents[~firing]))
+    high = 0.999 * currents[firing].min()
+    if low >= high:
+        raise BlockError("neuron: a silent current lies above a firing one")
+    i, f = currents[firing], rates[firing]
+
+    def interval(x, current):
+        leak, charge, power, refractory = x
+        return refractory + charge * (current / 1e-9) ** power / (current - leak)
+
+    def residual(x):
+        return -np.log(interval(x, i)) - np.log(f)
+
+    start = [0.5 * (low + high), 1e-12, 0.1, 2e-4]
+    found = least_squares(residual, start, bounds=([low, 1e-16, -0.5, 0.0], [high, 1e-9, 1.0, 0.01]),
+                          x_scale=[high, 1e-12, 0.1, 1e-4])
+    if not found.success:
+        raise BlockError(f"neuron: fit failed: {found.message}")
+    leak, charge, power, refractory = (float(v) for v in found.x)
+    error = float(np.max(np.abs(np.exp(found.fun) - 1)))
+    return model.Neuron(leak, charge, power, refractory), error
+
+
+def guess_stop(current, leak_guess):
+    """Run length for about nine intervals, from a rough interval of 1 pC over the excess."""
+    excess = max(current - leak_guess, 0.2 * leak_guess)
+    return float(min(LONGEST / 2, max(0.02, 3e-3 + 9 * (2e-4 + 1e-12 / excess))))
+
+
+# KIT AND SCHEMATIC
+
+def kit_mismatch(pdk_root):
+    path = Path(pdk_root, "sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"{path}: {error.strerror}") from None
+    found = {}
+    for key, name in KIT_MISMATCH.items():
+        match = re.search(rf"\b{name}\s*=\s*([-+.\deE]+)", text)
+        if not match:
+            raise BlockError(f"{path}: no {name}")
+        found[key] = float(match.group(1))
+    return found
+
+
+def schematic_areas(root):
+    areas = {}
+    for cell in ("input_stage", "level_stage", "transconductor", "neuron", "mirror_bank"):
+        text = Path(root, "cells", f"{cell}.spice").read_text()
+        for name, w, l in DEVICE.findall(text):
+            areas[name] = float(w) * float(l)
+        mim = MIM.search(text)
+        if mim:
+            mim_area = float(mim.group(1)) * float(mim.group(2))
+    missing = [d for d in model.DEVICES if d not in areas]
+    if missing:
+        raise BlockError(f"cells: no device {', '.join(missing)}")
+    return {d: areas[d] for d in model.DEVICES}, mim_area
+
+
+# NOISE
+
+def force_noise(runner):
+    path = runner.deck("benches/noise.sp", "noise", {})
+    log = runner.run(path)
+    found = re.findall(r"^\s*force_rms_n\s*=\s*(\S+)", log.read_text(), re.M)
+    if len(found) != 1:
+        raise BlockError(f"noise: {len(found)} force_rms_n lines, expected one")
+    return float(found[0])
+
+
+# CHANNEL
+
+def channel(runner, window):
+    stop = PARK + 0.1e-3 + 1e-3 + window
+    path = runner.deck("benches/model/channel.sp", "channel", {}, {"stop": f"{stop:.6g}"})
+    runner.run(path)
+    plot = one(runner.folder / "channel.raw")
+    time = plot["time"]
+    found = windows(time, plot["reset"], plot["force"], plot["range"], plot["vdd"])
+    held = pick(found, 5.0, "fine")
+    times = spike_times(time, plot["spike"], plot["vdd"])
+    return rate(times, held.start, held.end).hz
+
+
+# CHARACTERISATION
+
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m dattap.blocks",
+        description="Simulate each block alone, fit the model's parameters, run the channel at "
+                    "5 N in the fine range, and print the model's figures.")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        pdk_root = os.environ["PDK_ROOT"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = run_all(Runner(os.getcwd(), folder, header, netlist), corner, vdd, temp, pdk_root)
+    except (BlockError, model.ParameterError, LookupError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def run_all(runner, corner, vdd, temp, pdk_root):
+    folder = runner.folder
+    biases = bias(runner, vdd)
+    jobs, shapes = input_stage(runner, vdd, biases)
+    runner.many(jobs)
+
+    inputs, checks, switch, drive = {}, {}, None, None
+    for span in ("fine", "wide"):
+        levels, reads = shapes[span]
+        gate, diff, conductance = read_input(folder / f"input_{span}.raw", levels, reads)
+        drive = gate if drive is None else drive
+        switch = conductance
+        shift = diff - diff[0]
+        feedback = taxel.charge(0.0, levels[-1], gate) / shift[-1]
+        expected = taxel.charge(0.0, levels, gate) / feedback
+        volts_per_newton = shift[-1] / levels[-1]
+        checks[f"input_error_{span}_n"] = float(np.max(np.abs(expected - shift)) / volts_per_newton)
+        inputs[span] = (feedback, diff[0], shift[-1])
+    runner.many([level_job(vdd, biases, span, inputs[span][1], inputs[span][2])
+                 for span in ("fine", "wide")])
+
+    sections = {}
+    for span in ("fine", "wide"):
+        feedback, park, top_shift = inputs[span]
+        sweep_diff, current, raised, dropped = read_level(folder, span)
+        checks[f"level_dropped_{span}"] = dropped
+        shifts, logs, error = exc_table(sweep_diff, current, park, top_shift)
+        checks[f"level_table_error_{span}_pct"] = 100 * error
+        sections[span] = model.Section(float(feedback), float(park), biases[span]["offset"],
+                                       shifts, logs)
+        if span == "fine":
+            at_park = np.argmin(np.abs(sweep_diff - park))
+            nut_pfet = 1e-3 / math.log(current[at_park] / raised[at_park])
+
+    areas, mim_area = schematic_areas(runner.root)
+    mismatch = model.Mismatch(nut_nfet_v=biases["fine"]["nut_nfet_v"], nut_pfet_v=nut_pfet,
+                              areas_um2=areas, mim_area_um2=mim_area, switch_s=switch,
+                              **kit_mismatch(pdk_root))
+    partial = model.Parameters(corner, vdd, temp, drive, sections["fine"], sections["wide"],
+                               model.Neuron(1.0, 1.0, 0.0, 1.0), mismatch, 0.0)
+
+    # neuron at the currents the channel reaches
+    rest = float(model.excitation(partial, 0.0, "fine"))
+    currents = [k * rest for k in NEAR_LEAK]
+    currents += [float(model.excitation(partial, f, "fine")) for f in FINE_CHECK]
+    currents += [float(model.excitation(partial, f, "wide")) for f in WIDE_CHECK]
+    checks["neuron_currents_over_ceiling"] = sum(c > CEILING for c in currents)
+    currents = [c for c in currents if c <= CEILING]
+    leak_guess = 2.5 * rest
+    stops = [guess_stop(c, leak_guess) for c in currents]
+    rates = neuron_runs(runner, biases, currents, stops)
+    neuron, neuron_error = fit_neuron(currents, rates)
+
+    noise = force_noise(runner)
+    params = model.Parameters(corner, vdd, temp, drive, sections["fine"], sections["wide"],
+                              neuron, mismatch, noise)
+    model.save(params, folder / "params.json")
+    params = model.load(folder / "params.json")
+
+    predicted = float(model.transfer(params, 5.0, "fine"))
+    if predicted <= 0:
+        raise BlockError("the model gives no spikes at 5 N in the fine range")
+    measured = channel(runner, min(0.15, max(0.02, 12 / predicted)))
+
+    rates_fine = model.transfer(params, np.array([0.5, 5.0]), "fine")
+    rates_wide = model.transfer(params, model.WIDE_LEVELS, "wide")
+    spread = model.monte_carlo(params, 2000, seed=1)
+    slope_at_5n = float(model.transfer(params, 5.05, "fine") - model.transfer(params, 4.95, "fine")) / 0.1
+    return {
+        "rate_error_pct": 100 * abs(predicted - measured) / measured,
+        "model_rate_5n_hz": predicted,
+        "channel_rate_5n_hz": measured,
+        "model_slope_hz_per_n": float(model.fine_slope(rates_fine[0], rates_fine[1])),
+        "model_step_min_hz": float(model.wide_steps(rates_wide)),
+        "idle_ratio_fine": model.idle_ratio(params, "fine"),
+        "idle_ratio_wide": model.idle_ratio(params, "wide"),
+        "slope_sigma_mean": model.sigma_over_mean(spread["fine_slope_hz_per_n"]),
+        "rate_noise_5n_hz": noise * slope_at_5n,
+        "neuron_fit_error_pct": 100 * neuron_error,
+        **checks,
+    }
+
+
+def neuron_runs(runner, biases, currents, stops):
+    """Rate at each current, NaN where it stays silent for the longest run."""
+    rates = [math.nan] * len(currents)
+    pending = list(range(len(currents)))
+    tag = ""
+    while pending:
+        jobs = neuron_jobs(biases, [currents[k] for k in pending], [stops[k] for k in pending], tag)
+        runner.many(jobs)
+        again = []
+        for job, k in zip(jobs, pending):
+            found, count = neuron_rate(runner.folder / f"{job[1]}.raw", 2e-3)
+            if found is not None:
+                rates[k] = found
+            elif stops[k] < LONGEST:
+                stops[k] = min(LONGEST, 4 * stops[k])
+                again.append(k)
+        pending, tag = again, tag + "_longer"
+    return rates
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import raw  # noqa: E402
+from .spikes import spike_times  # noqa: E402
+
+CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (6.4, 3.4)
+DPI = 110
+
+
+class PlotError(Exception):
+    pass
+
+
+def commented_csv(path):
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    return rows
+
+
+def note(path):
+    """The commit line of a record, for the caption."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("# commit:"):
+            return line[2:]
+    raise PlotError(f"{path}: no commit line")
+
+
+# TRANSFER
+
+def transfer(sweep, out):
+    rows = commented_csv(sweep)
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    for axis, span, top in zip(axes, ("fine", "wide"), (5, 20)):
+        for corner, colour in CORNERS.items():
+            mine = [r for r in rows if r["corner"] == corner and r["range"] == span]
+            if not mine:
+                raise PlotError(f"{sweep}: no {span} rows at {corner}")
+            force = np.array([float(r["force_n"]) for r in mine])
+            rate = np.array([float(r["model_hz"]) for r in mine])
+            axis.plot(force, rate, color=colour, lw=1.2, label=f"{corner} model")
+            points = [(float(r["force_n"]), float(r["transistor_hz"]))
+                      for r in mine if r["transistor_hz"]]
+            if points:
+                x, y = zip(*points)
+                axis.plot(x, y, "o", color=colour, ms=3.5, mfc="none", label=f"{corner} extracted")
+        axis.set_xlim(0, top)
+        axis.set_xlabel("force (N)")
+        axis.set_title(f"{span} range", fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("spike rate (Hz)")
+    axes[1].legend(fontsize=6, loc="upper left")
+    figure.text(0.01, 0.01, f"make sweep, {note(sweep)}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out)
+    plt.close(figure)
+
+
+# WAKE
+
+def wake(path, out):
+    plot = raw.read_one(path)
+    time = plot["time"]
+    times = spike_times(time, plot["spike"], plot["vdd"])
+    release = time[np.flatnonzero(plot["reset"] < 0.5 * plot["vdd"])[0]]
+    t = 1e3 * (time - release)
+    figure, axes = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
+    axes[0].plot(t, plot["diff"], color="tab:blue", lw=1)
+    axes[0].set_ylabel("diff (V)")
+    later = times[times > release]
+    intervals = 1e3 * np.diff(later)
+    axes[1].plot(1e3 * (later[1:] - release), intervals, "o-", color="tab:red", ms=2.5, lw=0.8)
+    axes[1].set_ylabel("interval (ms)")
+    axes[1].set_xlabel("time after reset release (ms)")
+    axes[1].set_xlim(-2, t[-1])
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].set_title("wake at 5 N, fine range, tt, extracted", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+# MISMATCH
+
+def mismatch(record, out):
+    rows = commented_csv(record)
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, colour in CORNERS.items():
+        bins = [r for r in rows if r["corner"] == corner and r["record"] == "slope_histogram"]
+        if not bins:
+            raise PlotError(f"{record}: no histogram at {corner}")
+        low = np.array([float(r["low"]) for r in bins])
+        high = np.array([float(r["high"]) for r in bins])
+        count = np.array([float(r["value"]) for r in bins])
+        axis.stairs(count, np.append(low, high[-1]), color=colour, label=corner)
+    axis.axvline(15, color="k", lw=0.8, ls="--")
+    axis.set_xscale("log")
+    axis.set_xlabel("fine slope (Hz/N), 2,000 mismatch samples of the model")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, f"make yield, {note(record)}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dattap.plots")
+    parser.add_argument("--sweep", required=True)
+    parser.add_argument("--yield-record", required=True)
+    parser.add_argument("--wake", required=True, help="wake.raw of the wake bench")
+    parser.add_argument("--out", required=True, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        transfer(args.sweep, out / "transfer.png")
+        mismatch(args.yield_record, out / "mismatch.png")
+        wake(args.wake, out / "wake.png")
+    except (PlotError, raw.RawError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
