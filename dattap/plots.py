@@ -78,18 +78,23 @@ def wake(path, out):
     times = spike_times(time, plot["spike"], plot["vdd"])
     release = time[np.flatnonzero(plot["reset"] < 0.5 * plot["vdd"])[0]]
     t = 1e3 * (time - release)
-    figure, axes = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
-    axes[0].plot(t, plot["diff"], color="tab:blue", lw=1)
-    axes[0].set_ylabel("diff (V)")
     later = times[times > release]
-    intervals = 1e3 * np.diff(later)
-    axes[1].plot(1e3 * (later[1:] - release), intervals, "o-", color="tab:red", ms=2.5, lw=0.8)
-    axes[1].set_ylabel("interval (ms)")
-    axes[1].set_xlabel("time after reset release (ms)")
-    axes[1].set_xlim(-2, t[-1])
+
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    early = (t > -1) & (t < 10)
+    axes[0].plot(t[early], 1e3 * plot["diff"][early], color="tab:blue", lw=1)
+    axes[0].set_ylabel("diff (mV)")
+    axes[0].set_xlabel("time after release (ms)")
+    axes[0].set_title("input node, force ramped to 5 N in 1 ms", fontsize=8)
+    axes[1].plot(1e3 * (later[1:] - release), 1e3 * np.diff(later), "o-", color="tab:red",
+                 ms=2, lw=0.6)
+    axes[1].set_ylabel("interspike interval (ms)")
+    axes[1].set_xlabel("time after release (ms)")
+    axes[1].set_title("intervals at 5 N", fontsize=8)
+    axes[1].ticklabel_format(axis="y", useOffset=False)
     for axis in axes:
         axis.grid(alpha=0.3)
-    axes[0].set_title("wake at 5 N, fine range, tt, extracted", fontsize=9)
+    figure.suptitle("wake at 5 N, fine range, tt, extracted (make plots)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -101,17 +106,18 @@ def mismatch(record, out):
     rows = commented_csv(record)
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, colour in CORNERS.items():
-        bins = [r for r in rows if r["corner"] == corner and r["record"] == "slope_histogram"]
-        if not bins:
-            raise PlotError(f"{record}: no histogram at {corner}")
-        low = np.array([float(r["low"]) for r in bins])
-        high = np.array([float(r["high"]) for r in bins])
+        mine = [r for r in rows if r["corner"] == corner]
+        bins = [r for r in mine if r["record"] == "slope_histogram"]
+        means = [float(r["value"]) for r in mine if r["record"] == "slope_mean_hz_per_n"]
+        sigmas = [float(r["value"]) for r in mine if r["record"] == "slope_sigma_mean"]
+        if not bins or len(means) != 1 or len(sigmas) != 1:
+            raise PlotError(f"{record}: no histogram, mean or sigma at {corner}")
+        edges = np.array([float(r["low"]) for r in bins] + [float(bins[-1]["high"])])
         count = np.array([float(r["value"]) for r in bins])
-        axis.stairs(count, np.append(low, high[-1]), color=colour, label=corner)
-    axis.axvline(15, color="k", lw=0.8, ls="--")
-    axis.set_xscale("log")
-    axis.set_xlabel("fine slope (Hz/N), 2,000 mismatch samples of the model")
-    axis.set_ylabel("samples")
+        axis.stairs(count, 100 * (edges / means[0] - 1), color=colour,
+                    label=f"{corner}: mean {means[0]:.4g} Hz/N, sigma {100 * sigmas[0]:.1f} %")
+    axis.set_xlabel("fine slope against its corner's mean (%)")
+    axis.set_ylabel("samples of 2,000")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.text(0.01, 0.01, f"make yield, {note(record)}", fontsize=6, color="0.4")

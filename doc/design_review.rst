@@ -78,6 +78,11 @@ drawn channel in CI.
        bench runs at the configuration's 1e-5. The bench now runs each level
        as its own deck from power-up, and vntol is at its default (see the
        failure notes); on the schematic the 20 N level then reads 0.229 N.
+       With abstol at 10 fA and chgtol at 1e-18 C (review runs on the hold
+       bench of commit bfd0795, schematic, ff_hot): reltol 1e-4 reads 0.2293
+       N at 20 N, 0.04737 N at 5 N and 1.15e-4 N at 0 N, and reltol 1e-6
+       reads 0.2294 N, 0.04737 N and 9.6e-5 N. The doubled junction reads
+       0.553 N, 0.113 N and 2.5e-4 N, 2.4 times the drift at 20 N.
    * - R5
      - The reset switch junction leaks 60 to 90 fA at ff_hot, so a staircase
        from one reset reads the low levels near zero.
@@ -103,9 +108,10 @@ drawn channel in CI.
      - taxel bench through 0, 5 and 0 N at 1 ns and 100 us maximum steps,
        within 0.1 %; wide at a 10 ns maximum step
      - Taxel bench in CI. Review runs of the wide bench cut to power-up, 10
-       ms at 0 N and 60 ms at 2 N: 89.86 Hz at 2 N at the bench's 20 us step;
-       the same cut at a 10 ns step did not finish within signoff sim's 30
-       minutes, so this check is still open and listed.
+       ms at 0 N and 60 ms at 2 N, on the schematic at tt: 89.859 Hz at 2 N
+       at the bench's 20 us step, and 89.841 Hz at a 10 ns step (2,740 s of
+       analysis time, with the bench's time-out raised in the copy), within
+       0.02 %.
    * - R8
      - The loop bench with RESET high measured the parked follower.
      - serious
