@@ -34,8 +34,8 @@ NEAR_LEAK = (1.5, 2.0, 2.5, 3.0, 4.0)  # times I_exc at 0 N in fine, to bracket 
 FINE_CHECK = (1.0, 2.0, 3.0, 4.0, 5.0)
 WIDE_CHECK = (2.0, 4.0, 8.0, 14.0, 20.0)
 PARALLEL = 4
-# Where the DC sweep gives I_exc above this, I_1 is below a picoampere and vin
-# slews for longer than any window, so the channel never reaches it.
+# Above this the DC sweep's I_1 is below a picoampere and vin has almost no
+# pull. The channel's top wide rate at ff_hot needs under 0.15 uA.
 CEILING = 1e-6  # A
 LONGEST = 0.8  # s, a neuron run
 

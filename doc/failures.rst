@@ -433,8 +433,9 @@ Symptom
 Cause
    The ``.dc`` sweep converged now and then to a false point near 160 uA,
    where diff comes within 0.3 V of VDD and I_1 of the level stage is below a
-   picoampere. There vin has almost no pull, and the real channel's vin
-   slews for longer than any window.
+   picoampere. There vin has almost no pull. The channel itself fires at
+   3.95 kHz at 20 N in wide at ff_hot, which the neuron alone reaches below
+   0.15 uA, so it never draws the microamperes of the DC sweep.
 
 Fix
    I_exc is kept as a table of ln I_exc at 5 mV steps of diff over the

@@ -18,6 +18,10 @@ current into spikes. A mirror bank makes every bias from one reference current,
 and a small sequencer on the chip's 32.768 kHz clock parks the input stage at
 power-up, on a range change and on request.
 
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics
+over the corners with the transfer curves, the wake-up and the mismatch
+spread.
+
 ```
  driven plate (VSS)
       ||  taxel, C(F)
@@ -76,13 +80,15 @@ settled; it does not confirm a valid zero. Select wide before gripping above
 ## Results
 
 Every row of the specification with its limit and its figure at each corner.
-Every figure comes from the extraction of the drawn and assembled channel
-(`dattap` with its five leaves, capacitance only), in the `signoff run` that
-`.ci/run` made on a clean clone of commit 474ec84, whose circuits and layout are those of this commit. The netlist column is the one
-that `spec/values.csv` names for the figure, and "configured" is the
-configuration's, which here is the extraction. Power and matching are
+Every transistor figure comes from the extraction of the drawn and assembled
+channel (`dattap` with its five leaves, capacitance only), in the
+`signoff run` that `.ci/run` made on a clean clone of commit e614f70, whose
+circuits, layout, model and flow are those of this commit. The netlist column
+is the one that `spec/values.csv` names for the figure, and "configured" is
+the configuration's, which here is the extraction. Power and matching are
 specified at tt alone, holding and the quiet rows at ff_hot alone. The model
-and the sequencer's flow come later and are listed in `signoff/pending`.
+row compares the model's rate at 5 N with the channel's, both from the model
+bench, and the sequencer's rows come from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |:--|:--|--:|--:|--:|:--|
@@ -92,30 +98,41 @@ and the sequencer's flow come later and are listed in `signoff/pending`.
 | wide_steps (Hz) | >= 3 | 62.6 | 16.0 | 6.48 | configured |
 | function_typical (Hz) | >= 67.5 | 693 |  |  | configured |
 | function (Hz) | >= 67.5 | 693 | 182 | 1987 | configured |
-| holding (N) | <= 1 |  |  | 0.224 | configured |
+| holding (N) | <= 1 |  |  | 0.225 | configured |
 | wake_settle (ms) | <= 5 | 1.1 | 1.06 | 1.41 | configured |
 | wake_isi (%) | <= 10 | 0.059 | 0.0023 | 2.99 | configured |
 | wake_isi_time (ms) | <= 60 | 4.78 | 16.8 | 2.08 | configured |
 | power (uW) | <= 0.6 | 0.216 |  |  | configured |
 | matching (sigma/mean) | <= 0.08 | 0.041 |  |  | configured |
 | stability (deg) | >= 60 | 84.5 | 83.1 | 85.8 | configured |
+| model_agreement (%) | <= 10 | 2.34 | 2.16 | 1.56 | configured |
+| logic_bench (failures) | 0 | 0 |  |  | Icarus |
+| setup_slack (ns) | >= 0 | 24515.59 |  |  | flow |
+| hold_slack (ns) | >= 0 | 0.15 |  |  | flow |
+| route_violations | 0 | 0 |  |  | flow |
 | force_noise (N, stretch) | <= 0.05 | 0.0024 | 0.0032 | 0.0018 | configured |
 | quiet_fine (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 | quiet_wide (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 
-The holding figure comes from the CI run of commit d59a440, where the hold
-bench first ran its three levels side by side: 1.2e-4 N at 0 N, 0.047 N at
-5 N in fine and 0.224 N at 20 N in wide, at ff_hot. The 20 N level took
-2,320 s of analysis time, which holds CI above its 30-minute aim.
+The holding figure is the worst of three levels at ff_hot: 1.2e-4 N at 0 N,
+0.046 N at 5 N in fine and 0.225 N at 20 N in wide. The 20 N level took 592 s
+of analysis time. The model's rates at 5 N are 677, 178 and 2030 Hz against
+the channel's 694, 182 and 1999 Hz at tt, ss_cold and ff_hot. The sequencer's
+slacks are the worst of the slow and fast Liberty corners with a 5 % derate,
+the setup slack on a 30.5 us period. The datasheet has the model's transfer
+curves and its mismatch yield.
 
 The channel's own configuration, `signoff/channel.toml`, holds the drawn cell
 to the function row on the same extraction, with zero DRC errors in KLayout
-and Magic and an LVS match in netgen. In the CI run of commit d59a440 it read
-693, 182 and 1987 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted
-gate-via fault in LVS, and ended SIGNOFF PASS. The same run ended SIGNOFF
-OPEN for `signoff/dattap.toml`, open only on the rows of `signoff/pending`,
-and took 57.6 minutes of wall time and 3.06 hours of CPU time on 8 cores,
-with other simulations sharing the machine for its first part.
+and Magic and an LVS match in netgen. In the same CI run it read 693, 182 and
+1987 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted gate-via fault in
+LVS, and ended SIGNOFF PASS. `signoff/dattap.toml` ended SIGNOFF PASS too,
+with its three planted faults caught: the transconductor drawn at 121 um
+(fine_idle, 46 spikes at ff_hot), the transconductor drawn as wide as the
+stack (the model's idle_ratio_fine, 0.82 to 0.95) and RANGE changed in the
+cycle that RESET rises (logic_bench, 474 failures). Both configurations run
+side by side, and CI took 24.4 minutes of wall time and 2.56 hours of CPU
+time on 8 cores.
 
 The project adds rows of its own, in the same run.
 
@@ -127,20 +144,24 @@ The project adds rows of its own, in the same run.
 | park_return_fine (N) | <= 0.1 | 0.0003 | 0.0004 | 0.00022 | configured |
 | park_return_wide (N) | <= 0.1 | 0.00063 | 0.00087 | 0.00045 | configured |
 | taxel_charge (%) | <= 0.1 | 0.057 |  |  | configured |
-| exc_span (e-folds, stretch) | 2 to 3 | 3.36 | 2.48 | 4.67 | configured |
 | step_error (%) | <= 1 | 0.263 | 0.138 | 0.195 | configured |
+| idle_ratio_fine (model) | <= 0.5 | 0.40 | 0.38 | 0.47 | configured |
+| idle_ratio_wide (model) | <= 0.9 | 0.59 | 0.57 | 0.68 | configured |
+| exc_span (e-folds, stretch) | 2 to 3 | 3.36 | 2.48 | 4.67 | configured |
 
 The bias kick is the worst peak-to-peak swing of `nbias`, `offset`, `leak`,
 `thr` and `refr` between 150 and 250 ms after release at 5 N. The coupling
 rows read the extracted capacitance from SPIKE and from the neuron's inverted
 spike to the gate net; no capacitor was extracted between them, so both read
 0. The park-return rows start the function bench with the gate off balance
-and hold `diff` at every release to its DC park point. The span of I_exc has
-a budget of 2 to 3 e-folds and gates nothing; the design runs longer at tt
-and ff_hot to keep the ss_cold slope. The neuron's step error holds each
-interval of the neuron alone at the 20 us step within 1 % of the mean at
-1 us, at 1 nA and 100 nA. Force noise is an estimate from `.noise` of the
-input stage and level stage, referred to force.
+and hold `diff` at every release to its DC park point. The neuron's step
+error holds each interval of the neuron alone at the 20 us step within 1 % of
+the mean at 1 us, at 1 nA and 100 nA. The model's idle ratios are I_exc at
+0 N over the least input current at which the neuron alone fires, both from
+the model bench's block runs. The span of I_exc has a budget of 2 to 3
+e-folds and gates nothing; the design runs longer at tt and ff_hot to keep
+the ss_cold slope. Force noise is an estimate from `.noise` of the input
+stage and level stage, referred to force.
 
 ## Parked gate voltage, drive and exponent
 
@@ -215,6 +236,9 @@ The figure at the top is generated from `build/gds/dattap.gds` by
 | Sequencer | `rtl/dattap_seq.sv`, bench `tb/dattap_seq_tb.sv` |
 | Benches | `benches/*.sp`, taxel in `benches/taxel.spice`, crossings in `benches/crossings.toml` |
 | Rate extractor, post scripts, coupling reader | `dattap/` |
+| Model, its block runs and records, plots | `dattap/model.py`, `dattap/blocks.py`, `benches/model/`, `dattap/records.py`, `dattap/plots.py` |
+| Sequencer flow and its report reader | `flow/`, `dattap/flow.py` |
+| Datasheet, model records and plots | `doc/datasheet.rst`, `doc/sweep.csv`, `doc/yield.csv`, `doc/*.png` |
 | Sign-off configurations and open items | `signoff/dattap.toml`, `signoff/channel.toml`, `signoff/pending` |
 | Planted faults and review copies | `tests/faults/`, `tests/cases/review/` |
 | Review table, crossings, design failures | `doc/design_review.rst`, `doc/crossings.rst`, `doc/failures.rst` |
@@ -223,7 +247,8 @@ The figure at the top is generated from `build/gds/dattap.gds` by
 
 The project needs ngspice with its XSPICE code models (d_cosim), Icarus
 Verilog, Python 3 with numpy, scipy, matplotlib, pytest and the klayout
-module, the SKY130 kit under `PDK_ROOT`, Magic and netgen, and the sign-off
+module, the SKY130 kit under `PDK_ROOT`, Magic and netgen, OpenROAD with its
+flow scripts in `FLOW_HOME`, Yosys and KLayout, and the sign-off
 command `signoff`, which runs DRC, LVS and extraction and judges every figure
 against the specification's limits. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on
@@ -235,6 +260,10 @@ the pending list.
 | `make layout` | draws every cell into `build/gds/` |
 | `make test` | runs the Python tests |
 | `make check` | runs the tests, draws the layout and runs `signoff run` on `signoff/dattap.toml` and `signoff/channel.toml` |
+| `make flow` | runs the kit's stock OpenROAD flow (sky130hd) on the sequencer into `build/flow/` |
+| `make sweep` | the model's transfer curves at 0.1 N with the extracted channel's points, into `doc/sweep.csv`, outside CI |
+| `make yield` | the model's 2,000-sample mismatch yield at each corner, into `doc/yield.csv`, outside CI |
+| `make plots` | the datasheet's plots from those records, a wake run and the layout |
 | `make review` | the review runs of `doc/design_review.rst`, outside CI |
 | `make crossings` | the crossings of `doc/crossings.rst`, outside CI |
 
