@@ -10,12 +10,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import model, raw, taxel
+from . import model, ngspice, raw, taxel
 from .spikes import rate, spike_times
 from .windows import pick, windows
 
-TROUBLE = re.compile(r"Timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"^\s*Error\b|^\s*error:|failed!|no such vector", re.M | re.I)
 PLACEHOLDER = re.compile(r"@(\w+)@")
 PROBE = re.compile(r"^XMsgate\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$", re.M)
 DEVICE = re.compile(r"^(XM\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", re.M)
@@ -73,11 +71,9 @@ class Runner:
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                   stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        trouble = TROUBLE.search(text)
-        if done.returncode != 0 or trouble:
-            what = trouble.group(0).strip() if trouble else f"exit {done.returncode}"
-            raise BlockError(f"{path.name}: ngspice: {what}; see {log}")
+        wrong = ngspice.trouble(log.read_text(errors="replace"))
+        if done.returncode != 0 or wrong:
+            raise BlockError(f"{path.name}: ngspice: {wrong or f'exit {done.returncode}'}; see {log}")
         return log
 
     def many(self, jobs):
@@ -105,7 +101,6 @@ def bias(runner, vdd):
         if any(len(v) != 2 for v in values.values()):
             raise BlockError("bias: expected two points of the reference sweep")
         figures[span] = {name: float(v[0]) for name, v in values.items()}
-        figures[span]["nut_pfet_v"] = float(values["iref"][0] - values["iref"][1]) / math.log(1.01)
         figures[span]["nut_nfet_v"] = float(values["nbias"][1] - values["nbias"][0]) / math.log(1.01)
     return figures
 
@@ -228,13 +223,17 @@ def neuron_rate(path, settle):
     return rate(times, times[0], time[-1]).hz, len(times)
 
 
-def fit_neuron(currents, rates):
-    currents, rates = np.asarray(currents), np.asarray(rates, dtype=float)
+def fit_neuron(currents, rates, counts):
+    """Fit the neuron's equation to the rates. A current whose longest run
+    holds at most one spike, the idle rows' limit, bounds the leak from
+    below; one that fires too slowly for a rate bounds it from above."""
+    currents, rates, counts = np.asarray(currents), np.asarray(rates, dtype=float), np.asarray(counts)
     firing = np.isfinite(rates)
     if firing.sum() < 5:
         raise BlockError(f"neuron: only {firing.sum()} input currents gave five spikes, five needed")
-    low = max([0.0] + list(currents[~firing]))
-    high = 0.999 * currents[firing].min()
+    silent = ~firing & (counts <= 1)
+    low = max([0.0] + list(currents[silent]))
+    high = 0.999 * currents[counts > 1].min()
     if low >= high:
         raise BlockError("neuron: a silent current lies above a firing one")
     i, f = currents[firing], rates[firing]
@@ -246,11 +245,20 @@ def fit_neuron(currents, rates):
     def residual(x):
         return -np.log(interval(x, i)) - np.log(f)
 
-    start = [0.5 * (low + high), 1e-12, 0.1, 2e-4]
-    found = least_squares(residual, start, bounds=([low, 1e-16, -0.5, 0.0], [high, 1e-9, 1.0, 0.01]),
-                          x_scale=[high, 1e-12, 0.1, 1e-4])
-    if not found.success:
-        raise BlockError(f"neuron: fit failed: {found.message}")
+    # The refractory period and b trade against each other, and one start can
+    # stop in a shallow minimum, so the best of a few starts is kept.
+    found = None
+    for refractory in (0.0, 1e-4, 3e-4, 1e-3):
+        for power in (0.0, 0.3):
+            for share in (0.1, 0.5, 0.9):
+                start = [low + share * (high - low), 1e-12, power, refractory]
+                trial = least_squares(residual, start,
+                                      bounds=([low, 1e-16, -0.5, 0.0], [high, 1e-9, 1.0, 0.01]),
+                                      x_scale=[high, 1e-12, 0.1, 1e-4], max_nfev=5000)
+                if trial.success and (found is None or trial.cost < found.cost):
+                    found = trial
+    if found is None:
+        raise BlockError("neuron: no start of the fit converged")
     leak, charge, power, refractory = (float(v) for v in found.x)
     error = float(np.max(np.abs(np.exp(found.fun) - 1)))
     return model.Neuron(leak, charge, power, refractory), error
@@ -280,7 +288,7 @@ def kit_mismatch(pdk_root):
 
 
 def schematic_areas(root):
-    areas = {}
+    areas, mim_area = {}, None
     for cell in ("input_stage", "level_stage", "transconductor", "neuron", "mirror_bank"):
         text = Path(root, "cells", f"{cell}.spice").read_text()
         for name, w, l in DEVICE.findall(text):
@@ -289,8 +297,8 @@ def schematic_areas(root):
         if mim:
             mim_area = float(mim.group(1)) * float(mim.group(2))
     missing = [d for d in model.DEVICES if d not in areas]
-    if missing:
-        raise BlockError(f"cells: no device {', '.join(missing)}")
+    if missing or mim_area is None:
+        raise BlockError(f"cells: no device {', '.join(missing + ['XCa1'] * (mim_area is None))}")
     return {d: areas[d] for d in model.DEVICES}, mim_area
 
 
@@ -321,8 +329,6 @@ def channel(runner, window):
 
 # CHARACTERISATION
 
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m dattap.blocks",
@@ -330,16 +336,14 @@ def main(argv=None):
                     "5 N in the fine range, and print the model's figures.")
     parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        pdk_root = os.environ["PDK_ROOT"]
+        given = ngspice.environment("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT")
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
+    runner = Runner(os.getcwd(), given["SIGNOFF_DIR"], given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"])
     try:
-        figures = run_all(Runner(os.getcwd(), folder, header, netlist), corner, vdd, temp, pdk_root)
+        figures = run_all(runner, given["SIGNOFF_CORNER"], float(given["SIGNOFF_VDD"]),
+                          float(given["SIGNOFF_TEMP"]), given["PDK_ROOT"])
     except (BlockError, model.ParameterError, LookupError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -398,8 +402,8 @@ def run_all(runner, corner, vdd, temp, pdk_root):
     currents = [c for c in currents if c <= CEILING]
     leak_guess = 2.5 * rest
     stops = [guess_stop(c, leak_guess) for c in currents]
-    rates = neuron_runs(runner, biases, currents, stops)
-    neuron, neuron_error = fit_neuron(currents, rates)
+    rates, counts = neuron_runs(runner, biases, currents, stops)
+    neuron, neuron_error = fit_neuron(currents, rates, counts)
 
     noise = force_noise(runner)
     params = model.Parameters(corner, vdd, temp, drive, sections["fine"], sections["wide"],
@@ -432,8 +436,10 @@ def run_all(runner, corner, vdd, temp, pdk_root):
 
 
 def neuron_runs(runner, biases, currents, stops):
-    """Rate at each current, NaN where it stays silent for the longest run."""
+    """Rate at each current, NaN where five spikes never come, and the spikes
+    counted in each current's last run."""
     rates = [math.nan] * len(currents)
+    counts = [0] * len(currents)
     pending = list(range(len(currents)))
     tag = ""
     while pending:
@@ -441,14 +447,14 @@ def neuron_runs(runner, biases, currents, stops):
         runner.many(jobs)
         again = []
         for job, k in zip(jobs, pending):
-            found, count = neuron_rate(runner.folder / f"{job[1]}.raw", 2e-3)
+            found, counts[k] = neuron_rate(runner.folder / f"{job[1]}.raw", 2e-3)
             if found is not None:
                 rates[k] = found
             elif stops[k] < LONGEST:
                 stops[k] = min(LONGEST, 4 * stops[k])
                 again.append(k)
         pending, tag = again, tag + "_longer"
-    return rates
+    return rates, counts
 
 
 if __name__ == "__main__":

@@ -5,10 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import ngspice
+
 LEVELS = (("0n", 0.0, 0), ("5n_fine", 5.0, 0), ("20n_wide", 20.0, 1))
 DRIFT = re.compile(r"^\s*drift_n\s*=\s*(\S+)\s*$", re.M)
-TROUBLE = re.compile(r"Timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"^\s*Error\b|^\s*error:|failed!", re.M | re.I)
 
 
 class HoldError(Exception):
@@ -32,9 +32,9 @@ def deck(root, header, netlist, level, wide):
 
 def drift(log):
     """The drift printed in an ngspice log, or HoldError when the run went wrong."""
-    trouble = TROUBLE.search(log)
-    if trouble:
-        raise HoldError(f"ngspice: {trouble.group(0).strip()}")
+    wrong = ngspice.trouble(log)
+    if wrong:
+        raise HoldError(f"ngspice: {wrong}")
     found = DRIFT.findall(log)
     if len(found) != 1:
         raise HoldError(f"{len(found)} drift_n lines, expected exactly one")
@@ -56,11 +56,12 @@ def main(argv=None):
                     "and print each drift and the worst, in newtons.")
     parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        given = ngspice.environment()
     except KeyError as missing:
         print(f"hold: {missing} is not set", file=sys.stderr)
         return 1
+    folder = Path(given["SIGNOFF_DIR"])
+    header, netlist = given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"]
 
     # LEVELS SIDE BY SIDE
     runs = []

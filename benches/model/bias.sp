@@ -1,6 +1,6 @@
 model bias: mirror bank alone, its bias voltages at IREF and 1 % above
-* The second point gives each diode's n U_T, which the model uses to turn a
-* threshold mismatch into a current ratio.
+* The second point gives the nbias diode's n U_T, which the model uses to turn
+* an nfet threshold mismatch into a current ratio.
 Vdd vdd 0 {vdd}
 Iref iref 0 5n
 Vrange range 0 {wide * vdd}

@@ -1,0 +1,61 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dattap import blocks, model
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def synthetic(currents):
+    p = model.load(CASES / "params.json")
+    p.neuron = model.Neuron(leak_a=50e-12, charge_c=1e-12, charge_power=0.3, refractory_s=2e-4)
+    return p, model.rate(p, np.asarray(currents))
+
+
+def test_fit_recovers_the_neuron():
+    currents = [40e-12, 55e-12, 80e-12, 150e-12, 400e-12, 1e-9, 5e-9, 30e-9]
+    p, rates = synthetic(currents)
+    rates = list(rates)
+    rates[0], rates[1] = math.nan, math.nan
+    counts = [0, 3, 10, 10, 10, 10, 20, 60]
+    neuron, error = blocks.fit_neuron(currents, rates, counts)
+    assert 40e-12 <= neuron.leak_a < 55e-12
+    assert error < 0.01
+    assert neuron.charge_power == pytest.approx(0.3, abs=0.02)
+
+
+def test_one_spike_counts_as_silent_and_two_as_firing():
+    currents = [45e-12, 55e-12, 80e-12, 150e-12, 400e-12, 1e-9, 5e-9]
+    _, rates = synthetic(currents)
+    rates = [math.nan, math.nan] + list(rates[2:])
+    neuron, error = blocks.fit_neuron(currents, rates, [1, 2] + [10] * 5)
+    assert 45e-12 <= neuron.leak_a < 55e-12
+    assert error < 0.01
+
+
+def test_silent_current_above_a_firing_one_fails():
+    currents = [100e-12, 80e-12, 150e-12, 400e-12, 1e-9, 5e-9]
+    _, rates = synthetic(currents)
+    rates = [math.nan] + list(rates[1:])
+    with pytest.raises(blocks.BlockError, match="silent"):
+        blocks.fit_neuron(currents, rates, [0, 10, 10, 10, 10, 10])
+
+
+def test_smooth_drops_an_isolated_false_point():
+    values = np.log(1e-11 * np.exp(np.arange(50) * 0.02))
+    values[20] = np.log(1.6e-4)
+    kept = blocks.smooth(values)
+    assert not kept[20]
+    assert kept.sum() == 49
+
+
+def test_exc_table_is_exact_on_an_exponential():
+    diff = np.arange(0.8, 1.3, 1e-3)
+    current = 2e-11 * np.exp((diff - 0.9) / 0.05)
+    shifts, logs, error = blocks.exc_table(diff, current, 0.9, 0.2)
+    assert error < 1e-9
+    assert shifts[0] == pytest.approx(-0.02, abs=1e-9)
+    assert np.interp(0.1, shifts, logs) == pytest.approx(math.log(2e-11) + 2.0)
