@@ -419,9 +419,9 @@ Cause
 
 Fix
    The charge per spike is Q (I / 1 nA)^b, fitted with the leak and the
-   refractory period (b near 0.3). The fit holds the runs within 4 % above
-   twice the leak, and the model's rate at 5 N reads within 2.4 % of the
-   channel at every corner.
+   refractory period (b near 0.2 to 0.3). The model's rate at 5 N then read
+   within 2.4 % of the channel at every corner (CI run of commit e614f70).
+   Two later faults of the fit are the next two entries.
 
 Level stage sweep with false points
 -----------------------------------
@@ -443,3 +443,59 @@ Fix
    four neighbours by more than 20 % is dropped and counted in the bench's
    output, and a sweep that drops more than a tenth fails. Neuron runs above
    1 uA are left out of the fit.
+
+Neuron leak bounded by a run that fired
+---------------------------------------
+
+Symptom
+   At tt the fitted leak sat exactly on 51.2 pA, 2.5 times I_exc at 0 N, and
+   the model's fine idle ratio read 0.40, while the neuron alone gave two
+   spikes in 0.8 s at that current (model bench, CI run of commit e614f70).
+
+Cause
+   Every current that gave fewer than five spikes, too few for a rate, was
+   taken as silent and set the lower bound of the leak. Two spikes in 0.8 s
+   break the idle rows' limit of one spike in 1 s, so that current lies above
+   the firing threshold.
+
+Fix
+   A current counts as silent only with at most one spike in its longest run.
+   One that fires too slowly for a rate now bounds the leak from above. The
+   tt idle ratio reads 0.44 (``signoff sim`` of the model bench on the
+   extraction), against the row's 0.5.
+
+Neuron fit stopped in a shallow minimum at ss_cold
+--------------------------------------------------
+
+Symptom
+   At ss_cold the fit put the refractory period at zero and missed the
+   neuron's runs by up to 17.4 %, worst at 44 times the leak. The model's
+   wide range at ss_cold then read up to 16.3 % below the extracted channel
+   over 8 to 20 N (``make sweep`` of commit bfd0795).
+
+Cause
+   The refractory period and the exponent b trade against each other, and
+   the single start of the fit stopped where the refractory period met its
+   bound.
+
+Fix
+   The fit starts from 24 points (refractory period 0 to 1 ms, b 0 and 0.3,
+   the leak at three places within its bounds) and keeps the best. At ss_cold
+   it then holds every run within 3.0 %, and within 3.6 % at every corner.
+
+Planted sequencer fault not caught
+----------------------------------
+
+Symptom
+   With RANGE changed on the edge that raises RESET, the sequencer bench
+   printed 474 failures, but the fault check read no value and did not count
+   it as caught.
+
+Cause
+   The seq bench ran ``make seq-tb``, which exits non-zero when the bench has
+   failures, so signoff saw a crashed command instead of a figure.
+
+Fix
+   The seq bench runs the bench image with ``vvp`` directly, so a failing
+   bench still prints ``failures = N`` for the logic_bench row.
+

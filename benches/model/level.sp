@@ -1,6 +1,7 @@
 model level: level stage and transconductor alone, I_exc against diff
-* exc is held where the neuron holds it at rest. The second sweep lifts the
-* offset line by 1 mV, which gives the transconductor's n U_T.
+* exc is held at 0.5 V. The neuron alone holds it between 0.5 and 1.3 V over
+* its working currents, and the model leaves that swing out. The second sweep
+* lifts the offset line by 1 mV, which gives the transconductor's n U_T.
 Vdd vdd 0 {vdd}
 Voffset offset 0 {offset}
 Vdiff diff 0 1
