@@ -13,7 +13,7 @@ Figures below say where they come from:
   in the CI run of commit e614f70;
 - M, the Python model of ``dattap/model.py``, whose parameters come from
   block simulations on the extraction at the same corner (``make sweep`` and
-  ``make yield`` of commit bfd0795).
+  ``make yield`` of commit 2050edf).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
@@ -360,21 +360,20 @@ holds I_exc at 1 uA beyond the point where the sweep passes it. The slow
      - Fine at 5 N, model against extracted
      - Wide, 2 to 20 N, worst model against extracted
    * - tt
-     - -2.3 %
-     - +5.8 % at 4 N
+     - -0.1 %
+     - +5.8 % at 12 N
    * - ss_cold
-     - -2.2 %
-     - -16.3 % at 14 N
+     - +1.9 %
+     - +3.9 % at 4 N
    * - ff_hot
      - +2.1 %
-     - +13.9 % at 20 N
+     - +13.8 % at 20 N
 
 At 0.5 N and at 0 N the model gives no spike and the benches' windows hold
 none either. The benches print (n + 1) / window there, 6.67 Hz and 2.0 Hz,
-which can only overstate the rate. The wide range at ss_cold runs up to 16 %
-low in the model over 8 to 20 N. That cause is not traced. Two terms of the
-model are simplified there: the neuron's fitted equation, and ``exc``, which
-the level stage's sweep holds at 0.5 V.
+which can only overstate the rate. The model holds ``exc`` at 0.5 V in the
+level stage's sweep, where the neuron alone holds it between 0.5 and 1.3 V,
+and leaves the transconductor's output resistance out.
 
 Wake-up
 -------
@@ -414,19 +413,19 @@ seed 1).
      - 100 %
      - 100 %
      - 100 %
-     - 0.031
-     - 137
-     - 48.4
-     - 0.46 / 0.67
+     - 0.033
+     - 139
+     - 48.2
+     - 0.50 / 0.73
    * - ss_cold
      - 100 %
      - 100 %
      - 100 %
      - 100 %
-     - 0.040
-     - 34.8
-     - 6.71
-     - 0.44 / 0.66
+     - 0.046
+     - 35.7
+     - 8.08
+     - 0.46 / 0.69
    * - ff_hot
      - 100 %
      - 100 %
@@ -434,14 +433,16 @@ seed 1).
      - 100 %
      - 0.016
      - 429
-     - 68.4
+     - 68.1
      - 0.52 / 0.76
 
 The transistors' sigma/mean of the fine slope over the matching row's 20
 seeds at tt is 0.041 (E, the same ``make yield``). The model reads it lower
-(0.031) because it leaves out the neuron's own devices, the bias diodes of
+(0.033) because it leaves out the neuron's own devices, the bias diodes of
 ``thr`` and ``refr``, and the 0.5 N point, which the bench takes as
-(n + 1) / window.
+(n + 1) / window. At the 99.9th percentile the fine idle ratio exceeds its
+0.5 budget at ff_hot (0.52), while no sample gives more than one spike at
+0 N.
 
 The gate leakage that the park twins' mismatch sets at 0 N comes from the
 off T-switch's conductance into the gate, from the input stage's block run.
@@ -481,29 +482,29 @@ at 5 N in the fine range and prints the difference as ``rate_error_pct``.
      - b
      - T_r (ms)
    * - tt
-     - 677.4
+     - 692.7
      - 693.7
-     - 2.34
+     - 0.13
      - 0.910
      - 598 / 877
-     - 51.2
-     - 1.13
-     - 0.28
-     - 0.19
+     - 46.9
+     - 1.07
+     - 0.20
+     - 0.22
    * - ss_cold
-     - 178.1
+     - 185.4
      - 182.0
-     - 2.16
+     - 1.86
      - 0.665
-     - 671 / 986
-     - 37.8
-     - 1.79
-     - 0.33
-     - 0.00
+     - 671 / 985
+     - 36.0
+     - 1.37
+     - 0.19
+     - 0.18
    * - ff_hot
      - 2030
      - 1999
-     - 1.56
+     - 1.58
      - 1.187
      - 528 / 775
      - 61.5
@@ -513,11 +514,11 @@ at 5 N in the fine range and prints the difference as ``rate_error_pct``.
 
 The effective feedback capacitance is the taxel's charge over the shift of
 ``diff`` at the top of each range, so it holds the loop's finite gain and the
-wiring on ``diff`` as well as the MIM units. The fit trades the refractory
-period against b where few runs reach the refractory limit: at ss_cold it
-puts T_r at zero and takes the flattening in b. The neuron runs are fitted
-within 4 % above twice the leak, and within 17 % at the slowest runs just
-above it, where the rate is a few hertz.
+wiring on ``diff`` as well as the MIM units. The fit keeps the best of 24
+starts, since the refractory period and b trade against each other, and
+holds every neuron run within 3.6 % at every corner. I_L lies between the
+highest current that gives at most one spike in 0.8 s and the lowest that
+gives more.
 
 Force noise is an estimate from ``.noise`` of the channel with the reset
 switch off, referred to force over 1 to 100 Hz. ngspice's devices are silent

@@ -481,7 +481,9 @@ Cause
 Fix
    The fit starts from 24 points (refractory period 0 to 1 ms, b 0 and 0.3,
    the leak at three places within its bounds) and keeps the best. At ss_cold
-   it then holds every run within 3.0 %, and within 3.6 % at every corner.
+   it then holds every run within 3.0 %, and within 3.6 % at every corner,
+   and ``make sweep`` of commit 2050edf reads the wide range at ss_cold
+   within 3.9 % of the extracted channel.
 
 Planted sequencer fault not caught
 ----------------------------------
