@@ -10,7 +10,7 @@ cap_mim_m3_1, and it is drawn as one cell of 238.17 x 175.57 um.
 Figures below say where they come from:
 
 - E, the extraction of the drawn and assembled channel (capacitance only),
-  in the CI run of commit e614f70;
+  in the CI run of commit 97a3d7c;
 - M, the Python model of ``dattap/model.py``, whose parameters come from
   block simulations on the extraction at the same corner (``make sweep`` and
   ``make yield`` of commit 2050edf).
@@ -155,7 +155,7 @@ Electrical characteristics
 
 Min and max are the least and greatest over the three corners, and typ is
 tt. A row judged at ff_hot alone shows its figure under max. Figures marked E
-come from the CI run of commit e614f70, and M from the model bench in the same
+come from the CI run of commit 97a3d7c, and M from the model bench in the same
 run.
 
 .. list-table::
@@ -303,9 +303,9 @@ run.
      - E
    * - Model against channel
      - rate at 5 N, fine
-     - 1.56
-     - 2.34
-     - 2.34
+     - 0.134
+     - 0.134
+     - 1.86
      - %
      - M, E
    * - Taxel model charge error
@@ -314,7 +314,7 @@ run.
      - 0.057
      -
      - %
-     - taxel bench
+     - bench
    * - SPIKE to gate
      - extracted capacitance
      -
@@ -324,15 +324,15 @@ run.
      - E
    * - Idle ratio, fine
      - I_exc at 0 N over firing threshold
-     - 0.38
      - 0.4
+     - 0.44
      - 0.47
      -
      - M
    * - Idle ratio, wide
      - I_exc at 0 N over firing threshold
-     - 0.57
-     - 0.59
+     - 0.6
+     - 0.64
      - 0.68
      -
      - M
@@ -547,7 +547,7 @@ The sequencer is synthesised and routed by the kit's stock OpenROAD flow
    * - Die
      - 3,381 um2
 
-Figures from the flow bench of the CI run of commit e614f70. The inputs are
+Figures from the flow bench of the CI run of commit 97a3d7c. The inputs are
 asynchronous and pass two flip-flops, so their delays only bound the path into
 the first stage. The self-checking Icarus bench and its reset test read 0
 failures in the same run.

@@ -82,7 +82,7 @@ settled; it does not confirm a valid zero. Select wide before gripping above
 Every row of the specification with its limit and its figure at each corner.
 Every transistor figure comes from the extraction of the drawn and assembled
 channel (`dattap` with its five leaves, capacitance only), in the
-`signoff run` that `.ci/run` made on a clean clone of commit e614f70, whose
+`signoff run` that `.ci/run` made on a clean clone of commit 97a3d7c, whose
 circuits, layout, model and flow are those of this commit. The netlist column
 is the one that `spec/values.csv` names for the figure, and "configured" is
 the configuration's, which here is the extraction. Power and matching are
@@ -105,7 +105,7 @@ bench, and the sequencer's rows come from Icarus and the stock OpenROAD flow.
 | power (uW) | <= 0.6 | 0.216 |  |  | configured |
 | matching (sigma/mean) | <= 0.08 | 0.041 |  |  | configured |
 | stability (deg) | >= 60 | 84.5 | 83.1 | 85.8 | configured |
-| model_agreement (%) | <= 10 | 2.34 | 2.16 | 1.56 | configured |
+| model_agreement (%) | <= 10 | 0.13 | 1.86 | 1.58 | configured |
 | logic_bench (failures) | 0 | 0 |  |  | Icarus |
 | setup_slack (ns) | >= 0 | 24515.59 |  |  | flow |
 | hold_slack (ns) | >= 0 | 0.15 |  |  | flow |
@@ -115,8 +115,8 @@ bench, and the sequencer's rows come from Icarus and the stock OpenROAD flow.
 | quiet_wide (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 
 The holding figure is the worst of three levels at ff_hot: 1.2e-4 N at 0 N,
-0.046 N at 5 N in fine and 0.225 N at 20 N in wide. The 20 N level took 592 s
-of analysis time. The model's rates at 5 N are 677, 178 and 2030 Hz against
+0.046 N at 5 N in fine and 0.225 N at 20 N in wide. The 20 N level took 599 s
+of analysis time. The model's rates at 5 N are 693, 185 and 2030 Hz against
 the channel's 694, 182 and 1999 Hz at tt, ss_cold and ff_hot. The sequencer's
 slacks are the worst of the slow and fast Liberty corners with a 5 % derate,
 the setup slack on a 30.5 us period. The datasheet has the model's transfer
@@ -131,7 +131,7 @@ with its three planted faults caught: the transconductor drawn at 121 um
 (fine_idle, 46 spikes at ff_hot), the transconductor drawn as wide as the
 stack (the model's idle_ratio_fine, 0.82 to 0.95) and RANGE changed in the
 cycle that RESET rises (logic_bench, 474 failures). Both configurations run
-side by side, and CI took 24.4 minutes of wall time and 2.56 hours of CPU
+side by side, and CI took 24.7 minutes of wall time and 2.54 hours of CPU
 time on 8 cores.
 
 The project adds rows of its own, in the same run.
@@ -145,8 +145,8 @@ The project adds rows of its own, in the same run.
 | park_return_wide (N) | <= 0.1 | 0.00063 | 0.00087 | 0.00045 | configured |
 | taxel_charge (%) | <= 0.1 | 0.057 |  |  | configured |
 | step_error (%) | <= 1 | 0.263 | 0.138 | 0.195 | configured |
-| idle_ratio_fine (model) | <= 0.5 | 0.40 | 0.38 | 0.47 | configured |
-| idle_ratio_wide (model) | <= 0.9 | 0.59 | 0.57 | 0.68 | configured |
+| idle_ratio_fine (model) | <= 0.5 | 0.44 | 0.40 | 0.47 | configured |
+| idle_ratio_wide (model) | <= 0.9 | 0.64 | 0.60 | 0.68 | configured |
 | exc_span (e-folds, stretch) | 2 to 3 | 3.36 | 2.48 | 4.67 | configured |
 
 The bias kick is the worst peak-to-peak swing of `nbias`, `offset`, `leak`,
