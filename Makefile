@@ -1,30 +1,41 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 klayout==0.30.8
 CONFIG := signoff/dattap.toml
 CHANNEL := signoff/channel.toml
 TRANSFER := build/transfer
 
-.PHONY: all transfer test check clean
+.PHONY: all packages transfer test check clean
 
 all: transfer
+
+# PYTHON PACKAGES
+# The project's scripts run under python3 and signoff under its own
+# interpreter, PYTHON_EXE, which reads layouts with klayout. On a new machine
+# neither holds them all, so every target that runs Python installs them first.
+PIP_INSTALL := -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore
+packages:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the interpreter that signoff runs under"; exit 1; }
+	$(PYTHON) $(PIP_INSTALL) $(PACKAGES)
+	"$(PYTHON_EXE)" $(PIP_INSTALL) $(filter klayout==%,$(PACKAGES))
 
 include rtl/rtl.mk
 include layout/layout.mk
 include flow/flow.mk
 
 # TYPICAL TRANSFER
-transfer: seq-vvp
+transfer: seq-vvp layout | packages
 	rm -rf $(TRANSFER)
 	$(SIGNOFF) sim $(CONFIG) fine wide --corner tt --samples 0 --out $(TRANSFER)
 	$(PYTHON) -m dattap.transfer $(TRANSFER)/spec/fine/tt/fine.raw $(TRANSFER)/spec/wide/tt/wide.raw
 
 # TESTS AND SIGN-OFF
-test: seq-vvp
+test: seq-vvp | packages
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run side by side, so one verdict never hides the other
 # and CI stays near half an hour. Each log is printed whole once both end.
-check: test layout
+check: test layout | packages
 	mkdir -p build
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) > build/check_dattap.log 2>&1 & dattap=$$!; \
@@ -51,7 +62,7 @@ review_patch_idle_ratio := tests/faults/idle_ratio.patch
 .PHONY: review review-seeds crossings $(REVIEW_CASES:%=review-%)
 review: $(REVIEW_CASES:%=review-%) review-seeds
 
-$(REVIEW_CASES:%=review-%): review-%:
+$(REVIEW_CASES:%=review-%): review-%: | packages
 	rm -rf $(REVIEW)/$*
 	mkdir -p $(REVIEW)/$*/copy
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(REVIEW)/$*/copy
@@ -61,7 +72,7 @@ $(REVIEW_CASES:%=review-%): review-%:
 	status=$$?; cat ../sim.log; exit $$status
 
 # R1, R12 and R16: idle over 20 seeds at tt and ff_hot, quiet over 20 at ff_hot
-review-seeds: seq-vvp
+review-seeds: seq-vvp | packages
 	$(SIGNOFF) sim $(CONFIG) idle --corner tt,ff_hot --schematic --samples 20 --out $(REVIEW)/seeds_idle
 	$(SIGNOFF) sim $(CONFIG) quiet --corner ff_hot --schematic --samples 20 --out $(REVIEW)/seeds_quiet
 
@@ -69,7 +80,7 @@ review-seeds: seq-vvp
 # Each block's shortest bench at the corners that the ranges allow beyond the
 # three of the configuration, and fine and wide at fast, hot and low supply.
 CROSSINGS := build/crossings
-crossings: seq-vvp
+crossings: seq-vvp | packages
 	$(SIGNOFF) sim benches/crossings.toml corner loop neuron_step function \
 	  --corner ss_low_cold,ff_low_hot,ss_passives_low,ff_passives_high --out $(CROSSINGS)/blocks
 	$(SIGNOFF) sim benches/crossings.toml fine wide --corner ff_low_hot --out $(CROSSINGS)/transfer

@@ -1,4 +1,3 @@
-PYTHON_EXE ?= python3
 GDS_DIR := build/gds
 
 # DRAWN CELLS
@@ -15,8 +14,8 @@ LAYOUT_CELLS += dattap
 .PHONY: layout layout-plot
 layout: $(LAYOUT_CELLS:%=$(GDS_DIR)/%.gds)
 
-$(GDS_DIR)/%.gds: layout/%.py layout/sky130.py
-	$(PYTHON_EXE) $<
+$(GDS_DIR)/%.gds: layout/%.py layout/sky130.py | packages
+	$(PYTHON) $<
 
 # The top copies the leaves in, so it is redrawn whenever one changes.
 $(GDS_DIR)/dattap.gds: $(LEAF_CELLS:%=$(GDS_DIR)/%.gds)
@@ -24,4 +23,4 @@ $(GDS_DIR)/dattap.gds: $(LEAF_CELLS:%=$(GDS_DIR)/%.gds)
 # LAYOUT PLOT
 # doc/dattap_layout.png is generated from the drawn top cell by layout/plot.py.
 layout-plot: $(GDS_DIR)/dattap.gds
-	$(PYTHON_EXE) layout/plot.py dattap doc/dattap_layout.png
+	$(PYTHON) layout/plot.py dattap doc/dattap_layout.png
