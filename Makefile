@@ -47,8 +47,9 @@ check: test layout | packages
 
 # REVIEW RUNS
 # Each case is a copy of the project with one patch of tests/cases/review
-# applied, run once outside CI on the schematic. doc/design_review.rst keeps
-# what they read.
+# applied, run once outside CI on the schematic, or on the copy's extraction
+# where the patch changes the drawing. doc/design_review.rst keeps what they
+# read.
 REVIEW := build/review
 REVIEW_CASES := hold_junction hold_reltol hold_reltol_fine wide_short wide_step idle_ratio
 review_bench_hold_junction := hold --corner ff_hot
@@ -58,9 +59,11 @@ review_bench_wide_short := wide --corner tt
 review_bench_wide_step := wide --corner tt
 review_bench_idle_ratio := idle --corner tt
 review_patch_idle_ratio := tests/faults/idle_ratio.patch
+REVIEW_LAYOUT_CASES := spike_beside_gate
+review_bench_spike_beside_gate := coupling
 
-.PHONY: review review-seeds crossings $(REVIEW_CASES:%=review-%)
-review: $(REVIEW_CASES:%=review-%) review-seeds
+.PHONY: review review-seeds crossings $(REVIEW_CASES:%=review-%) $(REVIEW_LAYOUT_CASES:%=review-%)
+review: $(REVIEW_CASES:%=review-%) $(REVIEW_LAYOUT_CASES:%=review-%) review-seeds
 
 $(REVIEW_CASES:%=review-%): review-%: | packages
 	rm -rf $(REVIEW)/$*
@@ -69,6 +72,16 @@ $(REVIEW_CASES:%=review-%): review-%: | packages
 	cd $(REVIEW)/$*/copy && patch -s -p1 < $(CURDIR)/$(or $(review_patch_$*),tests/cases/review/$*.patch)
 	cd $(REVIEW)/$*/copy && $(MAKE) -s seq-vvp && \
 	$(SIGNOFF) sim $(CONFIG) $(review_bench_$*) --schematic --samples 0 --out ../run > ../sim.log 2>&1; \
+	status=$$?; cat ../sim.log; exit $$status
+
+# The copy draws its own layout, so the bench reads the patched extraction.
+$(REVIEW_LAYOUT_CASES:%=review-%): review-%: | packages
+	rm -rf $(REVIEW)/$*
+	mkdir -p $(REVIEW)/$*/copy
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(REVIEW)/$*/copy
+	cd $(REVIEW)/$*/copy && patch -s -p1 < $(CURDIR)/tests/cases/review/$*.patch
+	cd $(REVIEW)/$*/copy && $(MAKE) -s layout seq-vvp && \
+	$(SIGNOFF) sim $(CONFIG) $(review_bench_$*) --out ../run > ../sim.log 2>&1; \
 	status=$$?; cat ../sim.log; exit $$status
 
 # R1, R12 and R16: idle over 20 seeds at tt and ff_hot, quiet over 20 at ff_hot

@@ -20,12 +20,12 @@ Xbench vdd 0 iref force reset_drive range_drive spike fixture
 Iref_sweep iref_sweep 0 5n
 Xsweep_bias vdd 0 iref_sweep 0 sweep_nbias sweep_offset sweep_leak sweep_thr sweep_refr mirror_bank
 Vsweep sweep_diff 0 0.8
-Xsweep_level vdd 0 sweep_diff sweep_offset sweep_vin level_stage
+Xsweep_level vdd 0 sweep_diff sweep_nbias sweep_offset sweep_vin level_stage
 Xsweep_gm vdd 0 sweep_vin sweep_exc transconductor
 Vexc sweep_exc 0 1
 Iref_wide iref_wide 0 5n
 Xwide_bias vdd 0 iref_wide vdd wide_nbias wide_offset wide_leak wide_thr wide_refr mirror_bank
-Xwide_level vdd 0 sweep_diff wide_offset wide_vin level_stage
+Xwide_level vdd 0 sweep_diff wide_nbias wide_offset wide_vin level_stage
 Xwide_gm vdd 0 wide_vin wide_exc transconductor
 Vexc_wide wide_exc 0 1
 XMleak_copy sweep_cascode sweep_leak 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

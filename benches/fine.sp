@@ -4,9 +4,10 @@ fine: rate at 0.5 N and 5 N, each from its own park
 .include $ROOT/cells/dattap.spice
 
 * TIMING
-* The low end gets a long window, since (n + 1) / window overstates it.
+* The low end gets a long window, since (n + 1) / window overstates it. The
+* 5 N window holds at least five spikes at ss_cold.
 .param park = 5m ramp = 1m edge = 5n
-.param low = 150m high = 80m
+.param low = 150m high = 45m
 .param r1 = {park}
 .param p2 = {r1 + 0.1m + ramp + low}
 .param r2 = {p2 + park}

@@ -8,18 +8,23 @@ function: whole channel with its sequencer, from power-up to a range change
 
 * TIMING
 * Requests and force changes fall between clock edges. Each force level is
-* applied once ready is high and removed before the next park.
+* applied once ready is high and removed before the next park. The fine hold
+* gives five spikes at ss_cold, and the wide one only settles diff for its
+* newtons-per-volt scale.
 .param period = {1 / 32768}
 .param start = 1m
-.param press = 12m ramp = 1m hold = 80m
-.param request = {100m + period / 4}
-.param press_wide = 111m hold_wide = 30m
-.param stop = 150m
+.param press = 12m ramp = 1m hold = 45m
+.param request = {62m + period / 4}
+.param press_wide = 73m hold_wide = 5m
+.param stop = 82m
 .csparam stop = {stop}
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5n
-Vclk clk 0 pulse(0 {vdd} {period / 2} 2n 2n {period / 2 - 2n} {period})
+* The clock reaches only the sequencer's input bridge. Its 100 ns edges are
+* those of a low-power clock net, and sharper ones would only add solver
+* steps at every edge.
+Vclk clk 0 pulse(0 {vdd} {period / 2} 100n 100n {period / 2 - 100n} {period})
 Vrst rst_n 0 pwl(0 0 {start} 0 {start + 2n} {vdd})
 Vrange range_req 0 pwl(0 0 {request} 0 {request + 2n} {vdd})
 Vrefresh refresh 0 0
@@ -35,7 +40,7 @@ Cready ready 0 10f
 Iref_park iref_park 0 5n
 Xpark_bias vdd 0 iref_park 0 park_nbias park_offset park_leak park_thr park_refr mirror_bank
 Xpark_input vdd 0 park_gate park_diff park_nbias vdd 0 input_stage
-Xpark_level vdd 0 park_diff park_offset park_vin level_stage
+Xpark_level vdd 0 park_diff park_nbias park_offset park_vin level_stage
 
 * The gate starts far from its balance point, so the first park must pull it in.
 .ic v(xbench.taxel)=0.3

@@ -57,7 +57,9 @@ set num_threads=1
 tran 10u $&stop 0 20u
 let reset = v(xbench.reset)
 let range = v(xbench.range)
-write wide.raw v(spike) reset range v(force) v(vdd)
+* the reference current leaves VDD through the mirror diode, so it is in here
+let ivdd = -i(vdd)
+write wide.raw v(spike) reset range v(force) v(vdd) ivdd
 rusage time
 .endc
 .end

@@ -1,8 +1,16 @@
-.subckt level_stage vdd vss diff offset vin
+.subckt level_stage vdd vss diff nbias offset vin
 
 * a twin of the input device, so it carries the same 20 nA at park
 XMp1 vin diff vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * Same length as the stack and the transconductor. Its own well on vin keeps
 * the translinear loop free of body effect.
-XMp2 vss offset vin vin sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
+XMp2 tail offset vin vin sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
+
+* CURRENT BOUND
+* A park under load leaves diff below its park point once the taxel is
+* unloaded, and Mp1 would then carry exponentially more. This sink passes
+* about three times I1 at every corner, so at rest it sits in triode some
+* 10 mV above vss and leaves Mp2 and the loop as they were. Not four times:
+* the fast corner's supply power has no room for it.
+XMbound tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 .ends level_stage

@@ -156,7 +156,8 @@ def read_input(path, levels, reads):
 def level_job(vdd, biases, span, park, top_shift):
     offset = biases[span]["offset"]
     low, high = park - 0.03, min(vdd - 0.01, park + 1.1 * top_shift + 0.03)
-    return ("benches/model/level.sp", f"level_{span}", {"offset": offset, "exc": EXC_V},
+    return ("benches/model/level.sp", f"level_{span}",
+            {"nbias": biases[span]["nbias"], "offset": offset, "exc": EXC_V},
             {"low": f"{low:.4f}", "high": f"{high:.4f}", "lifted": f"{offset + 1e-3:.9g}"})
 
 
@@ -428,6 +429,7 @@ def run_all(runner, corner, vdd, temp, pdk_root):
         "model_step_min_hz": float(model.wide_steps(rates_wide)),
         "idle_ratio_fine": model.idle_ratio(params, "fine"),
         "idle_ratio_wide": model.idle_ratio(params, "wide"),
+        "onset_fine_n": model.onset(params, "fine", 5.0),
         "slope_sigma_mean": model.sigma_over_mean(spread["fine_slope_hz_per_n"]),
         "rate_noise_5n_hz": noise * slope_at_5n,
         "neuron_fit_error_pct": 100 * neuron_error,

@@ -202,6 +202,21 @@ def idle_ratio(p, span, log_error=0.0, leak_scale=1.0):
     return float(excitation(p, 0.0, span, log_error) / (p.neuron.leak_a * leak_scale))
 
 
+def onset(p, span, top):
+    """Least force at which the channel fires, where I_exc first passes the
+    neuron's leak, found on a 1 mN grid and interpolated in ln I_exc."""
+    forces = np.arange(0.0, top + 5e-4, 1e-3)
+    logs = np.log(excitation(p, forces, span)) - math.log(p.neuron.leak_a)
+    above = np.flatnonzero(logs > 0)
+    if above.size == 0:
+        raise ParameterError(f"{span}: I_exc stays below the leak up to {top:g} N")
+    k = int(above[0])
+    if k == 0:
+        return 0.0
+    share = -logs[k - 1] / (logs[k] - logs[k - 1])
+    return float(forces[k - 1] + share * (forces[k] - forces[k - 1]))
+
+
 def fine_slope(rates_half, rates_five):
     return (np.asarray(rates_five) - np.asarray(rates_half)) / 4.5
 

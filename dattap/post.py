@@ -7,12 +7,14 @@ import numpy as np
 
 from . import raw, taxel
 from .spikes import TooFewSpikes, largest, least, pulses, rate, spike_times, within
-from .windows import pick, segments, windows
+from .windows import TOLERANCE, pick, segments, windows
 
 WIDE_LEVELS = [float(f) for f in range(0, 22, 2)]
 BIASES = ("nbias", "offset", "leak", "thr", "refr")
 PARK_LIMIT = 0.1  # N
 STROBE = 100e-6  # s, bias read this long before a spike
+QUIET = 0.1  # s, unloaded window after a loaded park
+LOADS = {"fine": 5.0, "wide": 20.0}  # N, force held through each loaded park
 
 
 class Report:
@@ -170,10 +172,15 @@ def fine(report, path, park=None):
 
 
 def wide(report, path, park=None):
-    time, times, found = run(transient(path))
+    plot = transient(path)
+    time, times, found = run(plot)
     picked = level_windows(report, found, WIDE_LEVELS, "wide")
     rates = {level: level_rate(report, times, window, level, level == 0)
              for level, window in picked.items()}
+    if WIDE_LEVELS[-1] in picked:
+        interval_power(report, "power_20n_uw", plot, times, picked[WIDE_LEVELS[-1]])
+    else:
+        report.miss("power_20n_uw", "no 20 N window")
 
     shared = shared_release(picked)
     lacking = [f"{level:g} N" for level in WIDE_LEVELS if rates.get(level) is None]
@@ -212,23 +219,31 @@ def quiet(report, path, park=None):
     count_spikes(report, path, 2.0)
 
 
+def interval_power(report, name, plot, times, window):
+    """Mean supply power over the whole interspike intervals of a window."""
+    inside = within(times, window.start, window.end)
+    if len(inside) < 5:
+        report.miss(name, f"{len(inside)} spikes in the {window.level:g} N window, 5 needed")
+        return
+    # ngspice writes a current-typed vector as i(name)
+    try:
+        supply = plot["i(ivdd)"] if plot.has("i(ivdd)") else plot["ivdd"]
+    except raw.RawError as error:
+        report.miss(name, str(error))
+        return
+    watts = mean(plot["time"], plot["vdd"] * supply, inside[1], inside[-1])
+    if watts <= 0:
+        report.miss(name, f"mean supply power is {watts:.6g} W, ivdd must be positive")
+        return
+    report.add(name, 1e6 * watts)
+
+
 def power(report, path, park=None):
     plot = transient(path)
     time, times, found = run(plot)
     window = pick(found, 5.0, "fine")
     level_rate(report, times, window, 5.0, False)
-
-    inside = within(times, window.start, window.end)
-    if len(inside) < 5:
-        report.miss("total_uw", f"{len(inside)} spikes in the 5 N window, 5 needed")
-        return
-    # ngspice writes a current-typed vector as i(name)
-    supply = plot["i(ivdd)"] if plot.has("i(ivdd)") else plot["ivdd"]
-    watts = mean(time, plot["vdd"] * supply, inside[1], inside[-1])
-    if watts <= 0:
-        report.miss("total_uw", f"mean supply power is {watts:.6g} W, ivdd must be positive")
-        return
-    report.add("total_uw", 1e6 * watts)
+    interval_power(report, "total_uw", plot, times, window)
 
 
 def wake(report, path, park=None):
@@ -362,6 +377,76 @@ def function(report, path, park):
     report.add("spike_width_us", 1e6 * float(np.median(widths[inside])))
 
 
+def park_loaded(report, path, park=None):
+    plot = transient(path)
+    time, times, found = run(plot)
+    supply = plot["i(ivdd)"] if plot.has("i(ivdd)") else plot["ivdd"]
+    watts = plot["vdd"] * supply
+    diff = plot["diff"]
+
+    # unloaded windows
+    powers = {}
+    for span, load in LOADS.items():
+        names = [f"{span}_power_uw", f"{span}_spikes", f"{span}_shift_mv"]
+        try:
+            window = pick(found, 0.0, span)
+        except LookupError as error:
+            for name in names:
+                report.miss(name, str(error))
+            continue
+        held = at(time, plot["force"], window.parked)
+        if abs(held - load) > TOLERANCE:
+            for name in names:
+                report.miss(name, f"the {span} park held {held:.6g} N, {load:g} N expected")
+            continue
+        if window.end - window.start < QUIET:
+            for name in names:
+                report.miss(name, f"0 N segment in {span} range holds {window.end - window.start:.6g} s "
+                                  f"once unloaded, {QUIET:g} s needed")
+            continue
+        end = window.start + QUIET
+        power = mean(time, watts, window.start, end)
+        if power <= 0:
+            report.miss(names[0], f"mean supply power is {power:.6g} W, ivdd must be positive")
+        else:
+            powers[span] = 1e6 * power
+            report.add(names[0], powers[span])
+        report.add(names[1], len(within(times, window.start, end)))
+        report.add(names[2], 1e3 * (at(time, diff, end) - at(time, diff, window.parked)))
+
+    lacking = [span for span in LOADS if span not in powers]
+    if lacking:
+        report.miss("unloaded_power_uw", f"no {' or '.join(lacking)} power")
+    else:
+        report.add("unloaded_power_uw", largest(powers.items())[1])
+
+    # recovery at 5 N
+    try:
+        window = pick(found, 5.0, "fine")
+    except LookupError as error:
+        report.miss("recovered_rate_5n_hz", str(error))
+        return
+    held = at(time, plot["force"], window.parked)
+    if abs(held) > TOLERANCE:
+        report.miss("recovered_rate_5n_hz", f"the refresh park held {held:.6g} N, 0 N expected")
+        return
+    try:
+        report.add("recovered_rate_5n_hz", rate(times, window.start, window.end).hz)
+    except TooFewSpikes as error:
+        report.miss("recovered_rate_5n_hz", f"5 N window: {error}")
+
+
+def function_fine(report, path, park=None):
+    time, times, found = run(transient(path))
+    try:
+        window = pick(found, 5.0, "fine")
+    except LookupError as error:
+        for figure in level_figures((5.0,)):
+            report.miss(figure, str(error))
+        return
+    level_rate(report, times, window, 5.0, False)
+
+
 def range_at(time, span, vdd, moment):
     return "wide" if at(time, span, moment) > at(time, vdd, moment) / 2 else "fine"
 
@@ -373,15 +458,19 @@ def level_figures(levels):
 
 BENCHES = {
     "fine": (fine, level_figures((0.5, 5.0)) + ["slope_hz_per_n"]),
-    "wide": (wide, level_figures(WIDE_LEVELS) + ["step_min_hz", "step_min_at_n"]),
+    "wide": (wide, level_figures(WIDE_LEVELS) + ["step_min_hz", "step_min_at_n", "power_20n_uw"]),
     "idle": (idle, ["fine_spikes", "wide_spikes"]),
     "quiet": (quiet, ["fine_spikes", "wide_spikes"]),
     "power": (power, level_figures((5.0,)) + ["total_uw"]),
+    "park_loaded": (park_loaded, ["fine_power_uw", "wide_power_uw", "unloaded_power_uw",
+                                  "fine_spikes", "wide_spikes", "fine_shift_mv", "wide_shift_mv",
+                                  "recovered_rate_5n_hz"]),
     "wake": (wake, ["settle_ms", "isi2_error_pct", "isi2_end_ms",
                     "bias_settle_ms", "node_settle_ms", "volts_per_newton",
                     "bias_kick_mv"] + [f"kick_{name}_mv" for name in BIASES]),
     "function": (function, ["rate_5n_hz", "park_error_fine_n", "park_error_wide_n",
                             "spike_width_us"]),
+    "function_fine": (function_fine, level_figures((5.0,))),
 }
 
 

@@ -501,3 +501,48 @@ Fix
    The seq bench runs the bench image with ``vvp`` directly, so a failing
    bench still prints ``failures = N`` for the logic_bench row.
 
+
+Level stage current unbounded after a park under load
+-----------------------------------------------------
+
+Symptom
+   Parked at 5 N in fine, released and unloaded, the extracted channel drew
+   0.975, 0.465 and 2.32 uW over the next 100 ms at tt, ss_cold and ff_hot,
+   and 8.13, 2.41 and 10.7 uW after a park at 20 N in wide, against 0.216 uW
+   at 5 N normally (``signoff sim`` of the park_loaded bench at each corner,
+   on the extraction of commit e0bc0df). No spike came.
+
+Cause
+   Unloaded, ``diff`` sits below its park point by the parked load's shift
+   (165 mV after 5 N in fine at tt, 350 mV after 20 N in wide). The level
+   stage's Mp1 has its gate on ``diff``, so its current grows exponentially
+   with that shift, and nothing in its path bounded it.
+
+Fix
+   An NMOS sink from ``nbias`` in Mp2's drain passes about three times I1.
+   At rest it sits in triode near 10 mV, so the translinear loop and the
+   leak replica are unchanged (the corner bench reads the same drive, I_exc
+   and idle ratios as before). The first cut, 64/2 um at about 4.5 times I1,
+   read 0.336, 0.284 and 0.580 uW, only 3 % inside the row at ff_hot, since
+   that corner already draws 0.385 uW while parked and the short sink gains
+   current from its drain voltage. At 64/4 um the bench reads 0.336, 0.284
+   and 0.490 uW at tt, ss_cold and ff_hot (``signoff sim``, extraction).
+
+CI red on a new machine
+-----------------------
+
+Symptom
+   On a new machine ``signoff help`` stopped with "No module named
+   'klayout'", and ``make`` on a fresh clone stopped within a second with
+   "there is no file build/gds/dattap.gds".
+
+Cause
+   signoff runs under its own interpreter (``PYTHON_EXE``), into which
+   nothing installed klayout, and the transfer target ran the fine and wide
+   benches before any layout was drawn.
+
+Fix
+   Every make target that runs Python first installs the pinned packages
+   into ``python3`` and into ``PYTHON_EXE``, and the transfer target draws
+   the layout before its run. ``.ci/run`` installs only system packages and
+   calls ``make check``.

@@ -168,7 +168,7 @@ for net in ("vdd", "nbias"):
     taps[net].append(x)
 
 # LEVEL STAGE AND TRANSCONDUCTOR
-for part, net in ((level, "offset"), (level, "vdd"), (gm, "vdd")):
+for part, net in ((level, "offset"), (level, "nbias"), (level, "vdd"), (gm, "vdd")):
     track = part.tracks[net]
     low, high = inside(track)
     x = free((low + high) / 2, channel[net], track.center().y, low, high)

@@ -32,6 +32,7 @@ module dattap_seq #(
 
     phase_t                 phase;
     logic [COUNT_WIDTH-1:0] count;
+    logic                   refresh_pending;  // taken during a park
 
     // RESET SYNCHRONISER
     logic [1:0] rst_sync;
@@ -44,6 +45,21 @@ module dattap_seq #(
 
     assign rst_n_sync = rst_sync[1];
 
+    // REFRESH CAPTURE
+    // Refresh clocks the flag itself, so a pulse of any width is caught. The flag is held clear
+    // for the cycle after its edge is taken, and an edge within that cycle is absorbed into the
+    // request just taken. Its park still releases more than 162 cycles after that edge.
+    logic refresh_flag;
+    logic refresh_clear;
+    logic flag_reset_n;
+
+    assign flag_reset_n = rst_n_sync & ~refresh_clear;
+
+    always_ff @(posedge refresh or negedge flag_reset_n) begin
+        if (!flag_reset_n) refresh_flag <= 1'b0;
+        else               refresh_flag <= 1'b1;
+    end
+
     // INPUT SYNCHRONISERS
     logic [1:0] range_sync;
     logic [1:0] refresh_sync;
@@ -53,13 +69,15 @@ module dattap_seq #(
 
     always_ff @(posedge clk or negedge rst_n_sync) begin
         if (!rst_n_sync) begin
-            range_sync   <= 2'b00;
-            refresh_sync <= 2'b00;
-            refresh_last <= 1'b0;
+            range_sync    <= 2'b00;
+            refresh_sync  <= 2'b00;
+            refresh_last  <= 1'b0;
+            refresh_clear <= 1'b0;
         end else begin
-            range_sync   <= {range_sync[0], range_req};
-            refresh_sync <= {refresh_sync[0], refresh};
-            refresh_last <= refresh_sync[1];
+            range_sync    <= {range_sync[0], range_req};
+            refresh_sync  <= {refresh_sync[0], refresh_flag};
+            refresh_last  <= refresh_sync[1];
+            refresh_clear <= refresh_rise;
         end
     end
 
@@ -74,7 +92,10 @@ module dattap_seq #(
             reset <= 1'b1;
             range <= 1'b0;
             ready <= 1'b0;
+            refresh_pending <= 1'b0;
         end else begin
+            if (refresh_rise) refresh_pending <= 1'b1;
+
             case (phase)
                 LEAD: begin
                     count <= count + 1'b1;
@@ -95,17 +116,20 @@ module dattap_seq #(
                 end
 
                 // Requests are compared only here, so one that arrives during a park is served after it.
+                // A range park also serves a refresh pending when it begins, since its park is as long.
                 default: begin
                     if (range_wanted != range) begin
                         reset <= 1'b1;
                         ready <= 1'b0;
                         phase <= LEAD;
                         count <= '0;
-                    end else if (refresh_rise) begin
+                        refresh_pending <= 1'b0;
+                    end else if (refresh_rise || refresh_pending) begin
                         reset <= 1'b1;
                         ready <= 1'b0;
                         phase <= PARK;
                         count <= '0;
+                        refresh_pending <= 1'b0;
                     end else if (phase == WAKE) begin
                         count <= count + 1'b1;
                         if (count == WAKE_LAST) begin

@@ -18,13 +18,19 @@ module seq_reference #(
     typedef enum {HOLD_LEAD, HOLD_PARK, WAKING, SERVING} step_t;
 
     step_t      step;
-    int         left;            // cycles left in the current step
-    int         released_edges;  // edges since rst_n rose, up to the synchroniser depth
+    int         left;             // cycles left in the current step
+    int         released_edges;   // edges since rst_n rose, up to the synchroniser depth
     logic [1:0] range_seen;
     logic [1:0] refresh_seen;
     logic       refresh_before;
+    logic       refresh_caught;   // an edge not yet taken
+    logic       capture_closed;   // in reset, and for one cycle after an edge is taken
+    logic       refresh_waiting;  // taken during a park
+    logic       taken;
 
     task automatic advance(input logic wanted, input logic refresh_edge);
+        if (refresh_edge) refresh_waiting = 1'b1;
+
         case (step)
             HOLD_LEAD: begin
                 left = left - 1;
@@ -44,17 +50,20 @@ module seq_reference #(
                 end
             end
 
+            // a range park serves a waiting refresh as well
             default: begin
                 if (wanted != range) begin
-                    reset = 1'b1;
-                    ready = 1'b0;
-                    step  = HOLD_LEAD;
-                    left  = RANGE_LEAD;
-                end else if (refresh_edge) begin
-                    reset = 1'b1;
-                    ready = 1'b0;
-                    step  = HOLD_PARK;
-                    left  = PARK_CYCLES;
+                    reset           = 1'b1;
+                    ready           = 1'b0;
+                    step            = HOLD_LEAD;
+                    left            = RANGE_LEAD;
+                    refresh_waiting = 1'b0;
+                end else if (refresh_waiting) begin
+                    reset           = 1'b1;
+                    ready           = 1'b0;
+                    step            = HOLD_PARK;
+                    left            = PARK_CYCLES;
+                    refresh_waiting = 1'b0;
                 end else if (step == WAKING) begin
                     left = left - 1;
                     if (left == 0) begin
@@ -68,24 +77,37 @@ module seq_reference #(
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            released_edges = 0;
-            range_seen     = 2'b00;
-            refresh_seen   = 2'b00;
-            refresh_before = 1'b0;
-            step           = HOLD_PARK;
-            left           = PARK_CYCLES;
-            reset          = 1'b1;
-            range          = 1'b0;
-            ready          = 1'b0;
+            released_edges  = 0;
+            range_seen      = 2'b00;
+            refresh_seen    = 2'b00;
+            refresh_before  = 1'b0;
+            refresh_caught  = 1'b0;
+            capture_closed  = 1'b1;
+            refresh_waiting = 1'b0;
+            step            = HOLD_PARK;
+            left            = PARK_CYCLES;
+            reset           = 1'b1;
+            range           = 1'b0;
+            ready           = 1'b0;
         end else if (released_edges < 2) begin
             released_edges = released_edges + 1;
+            capture_closed = (released_edges < 2);
         end else begin
-            advance(range_seen[1], refresh_seen[1] && !refresh_before);
+            capture_closed = 1'b0;
+            taken          = refresh_seen[1] && !refresh_before;
+            advance(range_seen[1], taken);
             refresh_before = refresh_seen[1];
             range_seen     = {range_seen[0], range_req};
-            refresh_seen   = {refresh_seen[0], refresh};
+            refresh_seen   = {refresh_seen[0], refresh_caught};
+            if (taken) begin
+                refresh_caught = 1'b0;
+                capture_closed = 1'b1;
+            end
         end
     end
+
+    // Every rising edge counts, however short the pulse, unless capture is closed.
+    always @(posedge refresh) if (rst_n === 1'b1 && capture_closed === 1'b0) refresh_caught = 1'b1;
 
 endmodule
 
@@ -243,6 +265,12 @@ module seq_check #(
         expect_edge("range ready", ready_rise_edge, start + RANGE_LEAD + PARK_CYCLES + WAKE_CYCLES);
     endtask
 
+    // park raised at edge start, and a refresh taken during it served from the first wake cycle
+    task automatic expect_park_then_refresh(input int start, input bit reset_rises);
+        expect_park_release(start, reset_rises);
+        expect_refresh_park(start + PARK_CYCLES + 1, 1'b0);
+    endtask
+
     // a request pending at power-up is served from the first wake cycle
     task automatic expect_power_up_then_range(input int start, input logic new_range);
         wait_edge(start + 2 + PARK_CYCLES + 1);
@@ -304,6 +332,12 @@ module dattap_seq_tb;
     task automatic pulse_refresh;
         refresh = 1'b1;
         step(3);
+        refresh = 1'b0;
+    endtask
+
+    task automatic short_refresh(input real width);
+        refresh = 1'b1;
+        #(width);
         refresh = 1'b0;
     endtask
 
@@ -434,7 +468,7 @@ module dattap_seq_tb;
                 step(27);
                 pulse_refresh();
             end
-            full.expect_refresh_park(start + 3, 1'b1);
+            full.expect_park_then_refresh(start + 3, 1'b1);
             begin
                 short.expect_refresh_park(start + 3, 1'b1);
                 short.expect_refresh_park(start + 33, 1'b1);
@@ -480,6 +514,68 @@ module dattap_seq_tb;
         join
         step(2);
 
+        // REFRESH DURING POWER-UP PARK
+        rst_n = 1'b0;
+        step(2);
+        start = cycle;
+        rst_n = 1'b1;
+        fork
+            begin
+                step(4);
+                pulse_refresh();
+            end
+            full.expect_park_then_refresh(start + 2, 1'b0);
+            short.expect_park_then_refresh(start + 2, 1'b0);
+        join
+        step(2);
+
+        // SHORT REFRESH PULSES
+        // 1 us, then 100 ns, both between two edges
+        start = cycle;
+        fork
+            begin
+                #(PERIOD / 4.0);
+                short_refresh(1000.0);
+            end
+            full.expect_refresh_park(start + 3, 1'b1);
+            short.expect_refresh_park(start + 3, 1'b1);
+        join
+        step(2);
+
+        // The second pulse falls in the cycle after the first is taken and joins its park.
+        start = cycle;
+        fork
+            begin
+                #(PERIOD / 4.0);
+                short_refresh(100.0);
+                #(PERIOD * 3.0 - 100.0);
+                short_refresh(100.0);
+            end
+            full.expect_refresh_park(start + 3, 1'b1);
+            short.expect_refresh_park(start + 3, 1'b1);
+        join
+        step(2);
+
+        // REFRESH AND RANGE DURING PARK
+        start = cycle;
+        fork
+            begin
+                pulse_refresh();
+                step(27);
+                range_req = 1'b1;
+                pulse_refresh();
+            end
+            begin
+                full.expect_park_release(start + 3, 1'b1);
+                full.expect_range_park(start + 4 + 164, 1'b1, 1'b0);
+            end
+            begin
+                short.expect_refresh_park(start + 3, 1'b1);
+                short.expect_range_park(start + 33, 1'b1, 1'b1);
+            end
+        join
+        step(2);
+
         // RANDOM STRESS
         stress();
 
@@ -495,13 +591,15 @@ module dattap_seq_tb;
         return {$random(seed)} % limit;
     endfunction
 
-    // Inputs move a quarter period after an edge, and rst_n falls anywhere within the cycle.
+    // Inputs move a quarter period after an edge. rst_n falls, and a short refresh pulse
+    // comes, anywhere within the cycle.
     task automatic stress;
-        int first_changes, first_parks, resets;
+        int first_changes, first_parks, resets, pulses;
         real offset;
         first_changes = short.range_changes;
         first_parks   = short.parks;
         resets        = 0;
+        pulses        = 0;
 
         repeat (STRESS_CYCLES) begin
             step(1);
@@ -517,6 +615,11 @@ module dattap_seq_tb;
                 step(1 + draw(3));
                 rst_n = 1'b1;
                 resets = resets + 1;
+            end else if (refresh === 1'b0 && draw(100) < 3) begin
+                offset = 0.05 + 0.6 * draw(1000) / 1000.0;
+                #(PERIOD * offset);
+                short_refresh(100.0 + draw(900));
+                pulses = pulses + 1;
             end
         end
 
@@ -527,6 +630,8 @@ module dattap_seq_tb;
             fail($sformatf("stress: only %0d parks", short.parks - first_parks));
         if (resets < 20)
             fail($sformatf("stress: only %0d rst_n pulses", resets));
+        if (pulses < 40)
+            fail($sformatf("stress: only %0d short refresh pulses", pulses));
     endtask
 
 endmodule

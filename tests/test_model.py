@@ -54,6 +54,21 @@ def test_rate_is_charge_over_excess_plus_refractory(p):
     assert model.rate(p, 4.05e-9) == pytest.approx(1 / (1e-3 + 1e-12 * math.sqrt(4.05) / 4e-9))
 
 
+def test_onset_where_exc_meets_the_leak(p):
+    # 5e-11 A of leak is ln 5 e-folds above rest: 80.5 mV of diff, 40.2 fC at 1 V
+    charge = 0.05 * math.log(5) * 0.5e-12
+    expected = 20 * math.atanh(charge / 440e-15)
+    assert model.onset(p, "fine", 5.0) == pytest.approx(expected, abs=1e-4)
+    # wide rests at 2e-11 A, ln 2.5 e-folds below the leak, on 1.5 times the feedback
+    expected_wide = 20 * math.atanh(0.05 * math.log(2.5) * 0.75e-12 / 440e-15)
+    assert model.onset(p, "wide", 20.0) == pytest.approx(expected_wide, abs=1e-4)
+
+
+def test_onset_beyond_the_range_fails(p):
+    with pytest.raises(model.ParameterError, match="below the leak up to 1 N"):
+        model.onset(p, "fine", 1.0)
+
+
 def test_leak_scale_moves_the_threshold(p):
     assert model.rate(p, 9e-11, leak_scale=2.0) == 0.0
     assert model.rate(p, 9e-11) > 0

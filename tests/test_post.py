@@ -9,7 +9,7 @@ import pytest
 from dattap import post, taxel
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
-from synthetic import RISE, WIDTH, Transient, operating_point, train  # noqa: E402
+from synthetic import RAMP, RISE, WIDTH, Transient, operating_point, train  # noqa: E402
 
 ROOT = Path(__file__).parent.parent
 
@@ -81,10 +81,12 @@ def test_wide(tmp_path, capsys):
     bench.segment("wide", [(0.0, 0.3)], spikes=[0.2])
     for level, hz in WIDE_RATES.items():
         bench.segment("wide", [(float(level), 0.3)], spikes=train(0.01, hz))
-    bench.write(tmp_path / "wide.raw")
+    # 10 nA more for every newton, so another level's window would read 0.504 uW
+    bench.write(tmp_path / "wide.raw", {"ivdd": lambda t: 1e-7 + 1e-8 * bench.logic("force", t)})
 
     code, figures, err = run("wide", tmp_path / "wide.raw", capsys)
     assert code == 0, err
+    assert figures["power_20n_uw"] == pytest.approx(1.8 * 300e-9 * 1e6, rel=1e-6)
     assert figures["rate_0n_hz"] == pytest.approx(2 / 0.301, rel=1e-6)
     assert figures["since_release_0n_ms"] == pytest.approx(301.0, rel=1e-6)
     for level, hz in WIDE_RATES.items():
@@ -105,6 +107,7 @@ def test_wide_level_missing(tmp_path, capsys):
     assert figures["rate_2n_hz"] == pytest.approx(20.0)
     assert "rate_4n_hz: no figure: 0 windows at 4 N in wide range" in err
     assert "step_min_hz: no figure: rates missing at 4 N" in err
+    assert "power_20n_uw: no figure: no 20 N window" in err
 
 
 # IDLE AND QUIET
@@ -159,6 +162,100 @@ def test_power(tmp_path, capsys):
     assert code == 0, err
     assert figures["rate_5n_hz"] == pytest.approx(100.0, rel=1e-6)
     assert figures["total_uw"] == pytest.approx(1.8 * 202e-9 * 1e6, rel=1e-6)
+
+
+# PARK UNDER LOAD
+
+GAINS = {"fine": 0.032, "wide": 0.004}  # V/N of diff
+DRIFT = -0.01  # V/s of diff after release
+IDLE = 10e-6  # A outside the unloaded windows
+
+
+def loaded_run(path, amps, loads=None, quiet=0.105):
+    """Fine park under load, a refresh at 0 N with 5 N after it, then wide park under load."""
+    loads = {"fine": 5.0, "wide": 20.0} if loads is None else loads
+    bench = Transient(step=1e-3)
+    releases = {}
+    for span, load in loads.items():
+        bench.load(load)
+        # the second spike falls after the 100 ms window
+        releases[span] = bench.segment(span, [(0.0, quiet)],
+                                       spikes=[0.05, 0.1035] if span == "fine" else [])
+        if span == "fine":
+            bench.segment("fine", [(5.0, 0.05)], spikes=train(0.01, 200))
+
+    corners = [(0.0, IDLE)]
+    for span, release in releases.items():
+        corners += [(release + 0.4e-3, IDLE), (release + 0.5e-3, amps[span]),
+                    (release + 0.1011, amps[span]), (release + 0.1012, IDLE)]
+    bench.extra_times = [t for t, _ in corners]
+    times, currents = zip(*corners + [(10.0, IDLE)])
+
+    def diff(t):
+        value = np.full_like(t, 0.9)
+        for span, release in releases.items():
+            after = (t >= release) & (t <= release + RAMP + quiet)
+            moved = GAINS[span] * (bench.logic("force", t) - loads[span]) + DRIFT * (t - release)
+            value = np.where(after, 0.9 + moved, value)
+        return value
+
+    bench.write(path, {"ivdd": lambda t: np.interp(t, times, currents), "diff": diff})
+    return loads
+
+
+@pytest.mark.parametrize("amps", [{"fine": 500e-9, "wide": 300e-9},
+                                  {"fine": 300e-9, "wide": 500e-9}])
+def test_park_loaded(tmp_path, capsys, amps):
+    loads = loaded_run(tmp_path / "park_loaded.raw", amps)
+    code, figures, err = run("park_loaded", tmp_path / "park_loaded.raw", capsys)
+    assert code == 0, err
+    assert figures["fine_power_uw"] == pytest.approx(1.8e6 * amps["fine"], rel=1e-6)
+    assert figures["wide_power_uw"] == pytest.approx(1.8e6 * amps["wide"], rel=1e-6)
+    assert figures["unloaded_power_uw"] == pytest.approx(1.8e6 * 500e-9, rel=1e-6)
+    assert figures["fine_spikes"] == 1
+    assert figures["wide_spikes"] == 0
+    for span, load in loads.items():
+        # the window opens once the force is within 5 mN of 0 and lasts 100 ms
+        end = RAMP * (1 - 0.005 / load) + 0.1
+        shift = 1e3 * (-GAINS[span] * load + DRIFT * end)
+        assert figures[f"{span}_shift_mv"] == pytest.approx(shift, rel=1e-6)
+    assert figures["recovered_rate_5n_hz"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_park_loaded_without_wide(tmp_path, capsys):
+    loaded_run(tmp_path / "park_loaded.raw", {"fine": 500e-9}, loads={"fine": 5.0})
+    code, figures, err = run("park_loaded", tmp_path / "park_loaded.raw", capsys)
+    assert code == 1
+    assert set(figures) == {"fine_power_uw", "fine_spikes", "fine_shift_mv", "recovered_rate_5n_hz"}
+    assert "wide_power_uw: no figure: 0 windows at 0 N in wide range" in err
+    assert "unloaded_power_uw: no figure: no wide power" in err
+
+
+def test_park_loaded_unloaded_park(tmp_path, capsys):
+    amps = {"fine": 500e-9, "wide": 300e-9}
+    loaded_run(tmp_path / "park_loaded.raw", amps, loads={"fine": 0.0, "wide": 20.0})
+    code, figures, err = run("park_loaded", tmp_path / "park_loaded.raw", capsys)
+    assert code == 1
+    assert "fine_power_uw" not in figures and "unloaded_power_uw" not in figures
+    assert "fine_power_uw: no figure: the fine park held 0 N, 5 N expected" in err
+
+
+def test_park_loaded_short_window(tmp_path, capsys):
+    loaded_run(tmp_path / "park_loaded.raw", {"fine": 500e-9, "wide": 300e-9}, quiet=0.08)
+    code, figures, err = run("park_loaded", tmp_path / "park_loaded.raw", capsys)
+    assert code == 1
+    assert set(figures) == {"recovered_rate_5n_hz"}
+    assert "fine_power_uw: no figure: 0 N segment in fine range holds 0.08" in err
+
+
+def test_park_loaded_truncated(tmp_path, capsys):
+    loaded_run(tmp_path / "park_loaded.raw", {"fine": 500e-9, "wide": 300e-9})
+    data = (tmp_path / "park_loaded.raw").read_bytes()
+    (tmp_path / "park_loaded.raw").write_bytes(data[: len(data) // 2])
+    code, figures, err = run("park_loaded", tmp_path / "park_loaded.raw", capsys)
+    assert code == 1
+    assert figures == {}
+    assert "unloaded_power_uw: no figure:" in err and "binary data truncated" in err
 
 
 # WAKE
@@ -291,6 +388,23 @@ def test_function_without_wide_plateau(tmp_path, capsys):
     assert code == 1
     assert "park_error_wide_n: no figure: 0 windows at 5 N in wide range" in err
     assert "rate_5n_hz" not in figures
+
+
+def test_function_fine(tmp_path, capsys):
+    # the spike during the ramp would pull the rate to 91 Hz if it counted
+    fine_run(tmp_path / "function_fine.raw", [0.0005, 0.02, 0.035, 0.045, 0.055, 0.065, 0.075])
+    code, figures, err = run("function_fine", tmp_path / "function_fine.raw", capsys)
+    assert code == 0, err
+    assert figures == pytest.approx({"rate_5n_hz": 100.0, "since_release_5n_ms": 75.0}, rel=1e-6)
+
+
+def test_function_fine_without_5n(tmp_path, capsys):
+    bench = Transient(step=1e-3)
+    bench.segment("fine", [(0.5, 0.2)], spikes=train(0.03, 100))
+    bench.write(tmp_path / "function_fine.raw")
+    code, figures, err = run("function_fine", tmp_path / "function_fine.raw", capsys)
+    assert code == 1 and figures == {}
+    assert "rate_5n_hz: no figure: 0 windows at 5 N in fine range" in err
 
 
 # COMMAND LINE

@@ -16,7 +16,7 @@ Crange range 0 5f
 Vforce force 0 pwl(@steps@)
 Xtaxel 0 gate force taxel
 Xinput vdd 0 gate diff nbias reset range input_stage
-Xlevel vdd 0 diff offset vin level_stage
+Xlevel vdd 0 diff nbias offset vin level_stage
 
 * T-SWITCH PROBE
 * A copy of the gate-side switch device, off, with 10 mV across it from its

@@ -3,10 +3,11 @@ model level: level stage and transconductor alone, I_exc against diff
 * its working currents, and the model leaves that swing out. The second sweep
 * lifts the offset line by 1 mV, which gives the transconductor's n U_T.
 Vdd vdd 0 {vdd}
+Vnbias nbias 0 {nbias}
 Voffset offset 0 {offset}
 Vdiff diff 0 1
 Vexc exc 0 {exc}
-Xlevel vdd 0 diff offset vin level_stage
+Xlevel vdd 0 diff nbias offset vin level_stage
 Xgm vdd 0 vin exc transconductor
 
 .control

@@ -44,6 +44,10 @@ class Transient:
         self.now = moment
         return release
 
+    def load(self, level, delay=3e-3):
+        """Ramp the force to level under the park that the next segment releases."""
+        _ramp(self.force, self.now + delay, level)
+
     def logic(self, name, time):
         """A PWL vector ("reset", "force" or "span") at the given times."""
         return _values(getattr(self, name), time)
