@@ -9,8 +9,10 @@ XMp2 tail offset vin vin sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=1
 * CURRENT BOUND
 * A park under load leaves diff below its park point once the taxel is
 * unloaded, and Mp1 would then carry exponentially more. This sink passes
-* about three times I1 at every corner, so at rest it sits in triode some
-* 10 mV above vss and leaves Mp2 and the loop as they were. Not four times:
-* the fast corner's supply power has no room for it.
-XMbound tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* about 2.4 times I1 (2.3 at ss_cold, 2.7 at ff_hot), so at rest it sits in
+* triode some 14 mV above vss and leaves Mp2 and the loop as they were.
+* Short and narrow: in triode its gate-drain capacitance couples the tail
+* onto nbias, which also sets the input stage's sink inside its loop, and a
+* 64/4 um sink cost that loop 11 degrees of margin.
+XMbound tail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends level_stage

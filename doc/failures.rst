@@ -519,14 +519,37 @@ Cause
    with that shift, and nothing in its path bounded it.
 
 Fix
-   An NMOS sink from ``nbias`` in Mp2's drain passes about three times I1.
-   At rest it sits in triode near 10 mV, so the translinear loop and the
-   leak replica are unchanged (the corner bench reads the same drive, I_exc
-   and idle ratios as before). The first cut, 64/2 um at about 4.5 times I1,
+   An NMOS sink from ``nbias`` in Mp2's drain passes about 2.4 times I1. At
+   rest it sits in triode near 14 mV, so the translinear loop and the leak
+   replica are unchanged (the corner bench reads the same drive, I_exc and
+   idle ratios as before). The first cut, 64/2 um at about 4.5 times I1,
    read 0.336, 0.284 and 0.580 uW, only 3 % inside the row at ff_hot, since
-   that corner already draws 0.385 uW while parked and the short sink gains
-   current from its drain voltage. At 64/4 um the bench reads 0.336, 0.284
-   and 0.490 uW at tt, ss_cold and ff_hot (``signoff sim``, extraction).
+   that corner already draws 0.385 uW while parked and the sink gains current
+   from its drain voltage. The second, 64/4 um, cost the input loop its
+   margin (next entry). At 32/1 um the bench reads 0.314, 0.262 and 0.470 uW
+   at tt, ss_cold and ff_hot (``signoff sim``, extraction).
+
+Bound sink coupled into the input loop
+--------------------------------------
+
+Symptom
+   With the 64/4 um bound sink the input loop's phase margin fell from 84.5,
+   83.1 and 85.8 degrees to 72.9, 72.0 and 73.5 at tt, ss_cold and ff_hot
+   (CI run of commit 0ecc067). The row's 60 degrees still held, the
+   budget's 70 barely.
+
+Cause
+   In triode the sink's gate-drain capacitance is about half its channel's,
+   near a picofarad, and it couples the level stage's tail onto ``nbias``.
+   That line also sets the input stage's sink, so the tail's swing comes back
+   onto ``diff`` inside the loop through a diode node of some 150 nS. With
+   the sink's gate on its own fixed source the schematic's margin came back
+   to 84.2 degrees at tt (hand run of a scratch copy).
+
+Fix
+   The sink is 32/1 um, an eighth of the gate area, since its value only has
+   to bound. The margin reads 82.1, 80.6 and 83.4 degrees on the extraction
+   (``signoff sim`` of the loop bench).
 
 CI red on a new machine
 -----------------------

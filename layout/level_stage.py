@@ -11,10 +11,10 @@ lower = kit.mosfet(cell, "pfet", 11, 4, 8, drain="tail", gate="offset", source="
 lower_well = kit.well(cell, lower.box)
 kit.tie(cell, lower.track("vin"), lower_well)
 
-# BOUND SINK, 64/4 AS EIGHT FINGERS UNDER MP2'S WELL
+# BOUND SINK, 32/1 AS EIGHT FINGERS UNDER MP2'S WELL
 # Its diffusion tracks sit 0.5 um below the well, so the diffusion clears it by 2.1 um.
-height = 8 + 1.6
-sink = kit.mosfet(cell, "nfet", 8, 4, 8, drain="tail", gate="nbias", source="vss",
+height = 4 + 1.6
+sink = kit.mosfet(cell, "nfet", 4, 1, 8, drain="tail", gate="nbias", source="vss",
                   y=lower_well.outer.bottom - kit.WELL - 0.5 - height)
 
 # MP1, 24/8 AS FOUR FINGERS IN THE VDD WELL
