@@ -35,6 +35,7 @@ PARALLEL = 4
 # Above this the DC sweep's I_1 is below a picoampere and vin has almost no
 # pull. The channel's top wide rate at ff_hot needs under 0.15 uA.
 CEILING = 1e-6  # A
+LEAK_STEPS = 13  # points of the leak's scan between its bounds
 LONGEST = 0.8  # s, a neuron run
 
 
@@ -246,20 +247,28 @@ def fit_neuron(currents, rates, counts):
     def residual(x):
         return -np.log(interval(x, i)) - np.log(f)
 
-    # The refractory period and b trade against each other, and one start can
-    # stop in a shallow minimum, so the best of a few starts is kept.
+    # The refractory period and b trade against each other, and a fit of all
+    # four from a few starts stopped in shallow minima that moved with the
+    # last digit of the currents. The leak is therefore scanned over its
+    # bounds, the other three fitted at each step, and the best point is
+    # polished with all four free only where that lowers the cost.
     found = None
-    for refractory in (0.0, 1e-4, 3e-4, 1e-3):
+    for leak in np.linspace(low, high, LEAK_STEPS):
         for power in (0.0, 0.3):
-            for share in (0.1, 0.5, 0.9):
-                start = [low + share * (high - low), 1e-12, power, refractory]
-                trial = least_squares(residual, start,
-                                      bounds=([low, 1e-16, -0.5, 0.0], [high, 1e-9, 1.0, 0.01]),
-                                      x_scale=[high, 1e-12, 0.1, 1e-4], max_nfev=5000)
+            for refractory in (0.0, 3e-4):
+                trial = least_squares(lambda y: residual([leak, *y]), [1e-12, power, refractory],
+                                      bounds=([1e-16, -0.5, 0.0], [1e-9, 1.0, 0.01]),
+                                      x_scale=[1e-12, 0.1, 1e-4], max_nfev=5000)
                 if trial.success and (found is None or trial.cost < found.cost):
+                    trial.x = np.concatenate(([leak], trial.x))
                     found = trial
     if found is None:
-        raise BlockError("neuron: no start of the fit converged")
+        raise BlockError("neuron: no step of the fit converged")
+    polished = least_squares(residual, found.x,
+                             bounds=([low, 1e-16, -0.5, 0.0], [high, 1e-9, 1.0, 0.01]),
+                             x_scale=[high, 1e-12, 0.1, 1e-4], max_nfev=5000)
+    if polished.success and polished.cost < found.cost:
+        found = polished
     leak, charge, power, refractory = (float(v) for v in found.x)
     error = float(np.max(np.abs(np.exp(found.fun) - 1)))
     return model.Neuron(leak, charge, power, refractory), error

@@ -569,3 +569,25 @@ Fix
    into ``python3`` and into ``PYTHON_EXE``, and the transfer target draws
    the layout before its run. ``.ci/run`` installs only system packages and
    calls ``make check``.
+
+Neuron fit stopped in a shallow minimum again
+---------------------------------------------
+
+Symptom
+   With the level stage's bound sink in place, the model bench at ss_cold
+   fitted a refractory period of 0.035 ms and missed the neuron's runs by
+   7.1 %, against 3.0 % before (CI run of commit c080cb2). The runs
+   themselves differed from the earlier ones in the fourth or fifth digit.
+
+Cause
+   Every one of the 24 starts of the four-parameter fit ended on a step
+   tolerance within 30 to 65 evaluations, in shallow minima whose choice moved
+   with the last digits of the input currents. The fit with the earlier
+   parameters had a quarter of the cost on the same runs.
+
+Fix
+   The leak is scanned over 13 points between its bounds, the other three
+   parameters fitted at each, and the best point is polished with all four
+   free only where that lowers the cost. On the same runs the fit then
+   holds 2.9, 3.3 and 3.6 % at ss_cold, tt and ff_hot. The runs at ss_cold
+   are a test case.

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -34,6 +35,17 @@ def test_one_spike_counts_as_silent_and_two_as_firing():
     neuron, error = blocks.fit_neuron(currents, rates, [1, 2] + [10] * 5)
     assert 45e-12 <= neuron.leak_a < 55e-12
     assert error < 0.01
+
+
+def test_fit_finds_the_deeper_minimum_at_ss_cold():
+    # The neuron's runs at ss_cold from the model bench on the extraction. A
+    # fit of all four parameters from 24 starts stopped at 7.1 % on these and
+    # at 3.0 % on runs that differed in the fifth digit.
+    data = json.loads((CASES / "neuron_ss_cold.json").read_text())
+    rates = [math.nan if r is None else r for r in data["rates_hz"]]
+    neuron, error = blocks.fit_neuron(data["currents_a"], rates, data["counts"])
+    assert error < 0.035
+    assert neuron.refractory_s == pytest.approx(1.8e-4, rel=0.1)
 
 
 def test_silent_current_above_a_firing_one_fails():
