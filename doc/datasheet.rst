@@ -10,10 +10,11 @@ cap_mim_m3_1, and it is drawn as one cell of 238.17 x 175.57 um.
 Figures below say where they come from:
 
 - E, the extraction of the drawn and assembled channel (capacitance only),
-  in the CI run of commit 97a3d7c;
+  in the CI run of commit 1534118;
 - M, the Python model of ``dattap/model.py``, whose parameters come from
-  block simulations on the extraction at the same corner (``make sweep`` and
-  ``make yield`` of commit 2050edf).
+  block simulations on the extraction at the same corner, either in the
+  model bench of that CI run or in ``make sweep`` and ``make yield`` of
+  commit 2050edf, whose level stage had no current bound yet.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
@@ -29,7 +30,9 @@ switch parked it. When force raises the taxel's capacitance, the charge it
 draws at the parked gate voltage comes through the feedback capacitors, so
 ``diff`` rises by that charge over the feedback capacitance. A level stage and
 a transconductor form a translinear loop whose output current I_exc grows
-exponentially with ``diff``. A DPI leaky integrate-and-fire neuron integrates
+exponentially with ``diff``, and a sink from ``nbias`` bounds the level
+stage's current at about 2.4 times its rest value for the case where ``diff``
+falls below its park point. A DPI leaky integrate-and-fire neuron integrates
 I_exc above its leak and fires one SPIKE pulse per membrane charge, followed
 by a refractory period of about 0.2 ms.
 
@@ -54,7 +57,10 @@ over process and temperature.
 The sequencer ``dattap_seq`` runs on the chip's 32.768 kHz clock and drives
 RESET and RANGE. It parks the input stage for 164 cycles (5 ms) at power-up,
 on a range change and on a refresh request, and raises ready 164 cycles
-after each release.
+after each release. A refresh edge sets a flip-flop of its own, so a pulse
+of any width is caught, and the request is held until it is served. One that
+comes during a park gets its own park once that one ends, unless a range
+change is waiting, whose park then serves both.
 
 Pins
 ----
@@ -73,7 +79,8 @@ Pins
      - sensing plate of the taxel; its driven plate at VSS
    * - IREF
      - analog
-     - 5 nA sunk from this pin into the mirror bank's PMOS diode
+     - 5 nA sunk from this pin into the mirror bank's PMOS diode; it must
+       flow before the first release
    * - RESET
      - input
      - high parks the input stage, gate shorted to ``diff`` through the
@@ -90,8 +97,8 @@ Pins
        edge
    * - range_req, refresh
      - input (sequencer)
-     - requested range, and a rising edge that asks for a park, each through
-       two flip-flops
+     - requested range, through two flip-flops, and a rising edge of any
+       width that asks for a park, held until served
    * - ready
      - output (sequencer)
      - high 164 cycles after each release
@@ -145,17 +152,65 @@ require the following of the system:
   not confirm a valid zero.
 - Wide is selected before a grip above 5 N, since a range change parks the
   channel and makes the present force its zero.
+- IREF flows before the first release. A park without it leaves the gate at
+  a point from which it cannot return. This comes from the design review
+  and was not simulated.
 
 RANGE never changes while the input stage integrates. The sequencer raises
 RESET two cycles before it changes RANGE, so section B moves no charge onto
 the gate.
+
+A park under load makes the load the zero. Once the taxel is unloaded,
+``diff`` sits below its park point by the load's shift, the channel reads a
+negative force and gives no spike, and the level stage's current stops at its
+bound, so the supply stays within the power row. The park-under-load bench
+parks at 5 N in fine and at 20 N in wide, unloads within 1 ms of release and
+averages the supply over the next 100 ms (E):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fine, 5 N park: power (uW)
+     - Fine: diff below park (mV)
+     - Wide, 20 N park: power (uW)
+     - Wide: diff below park (mV)
+     - Spikes in either 100 ms
+     - 5 N after a refresh (Hz)
+   * - tt
+     - 0.314
+     - 165
+     - 0.314
+     - 350
+     - 0
+     - 694
+   * - ss_cold
+     - 0.262
+     - 107
+     - 0.262
+     - 227
+     - 0
+     - 182
+   * - ff_hot
+     - 0.429
+     - 242
+     - 0.470
+     - 438
+     - 0
+     - 1996
+
+To recover, request a refresh with the taxel unloaded. The last column is the
+same bench pressed to 5 N after such a refresh, which reads the channel's
+normal rate. The channel fires again under a press only once the force comes
+back above the parked load by about the onset force; this follows from the
+transfer and was not simulated.
 
 Electrical characteristics
 --------------------------
 
 Min and max are the least and greatest over the three corners, and typ is
 tt. A row judged at ff_hot alone shows its figure under max. Figures marked E
-come from the CI run of commit 97a3d7c, and M from the model bench in the same
+come from the CI run of commit 1534118, and M from the model bench in the same
 run.
 
 .. list-table::
@@ -170,21 +225,28 @@ run.
      - Source
    * - Fine sensitivity
      - mean slope, 0.5 to 5 N
-     - 39
+     - 39.0
      - 153
-     - 441
+     - 442
      - Hz/N
      - E
+   * - Onset force, fine
+     - least force that fires, I_exc at the neuron's threshold
+     - 0.737
+     - 1.01
+     - 1.48
+     - N
+     - M
    * - Rate at 5 N, fine
      - whole channel with the sequencer
      - 182
-     - 692.9
-     - 1987
+     - 693.0
+     - 1993
      - Hz
      - E
    * - Least wide step
      - 2 N steps, 0 to 20 N
-     - 6.48
+     - 6.41
      - 62.6
      - 62.6
      - Hz
@@ -205,37 +267,37 @@ run.
      - E
    * - Quiet spikes, fine
      - 0 N, 2 s, ff_hot
-     -
-     -
+     - 
+     - 
      - 0
      - spikes
      - E
    * - Quiet spikes, wide
      - 0 N, 2 s, ff_hot
-     -
-     -
+     - 
+     - 
      - 0
      - spikes
      - E
    * - Input-node drift
      - 100 ms after release, worst of 0, 5 and 20 N, ff_hot
-     -
-     -
-     - 0.225
+     - 
+     - 
+     - 0.224
      - N
      - E
    * - Wake settling
      - input node and biases, fine, 5 N
      - 1.06
-     - 1.1
+     - 1.10
      - 1.41
      - ms
      - E
    * - Second interval error
      - fine, 5 N, against steady
-     - 0.0023
-     - 0.059
-     - 3
+     - 0.0036
+     - 0.026
+     - 2.97
      - %
      - E
    * - End of second interval
@@ -247,23 +309,37 @@ run.
      - E
    * - Supply power
      - fine, 5 N, tt
-     -
+     - 
      - 0.216
-     -
+     - 
+     - uW
+     - E
+   * - Supply power
+     - wide, 20 N
+     - 0.192
+     - 0.310
+     - 0.601
+     - uW
+     - E
+   * - Supply power after a loaded park
+     - 0 N, worse of a 5 N fine and a 20 N wide park
+     - 0.262
+     - 0.314
+     - 0.470
      - uW
      - E
    * - Fine slope sigma/mean
      - 20 mismatch seeds, tt
-     -
-     - 0.041
-     -
-     -
+     - 
+     - 0.040
+     - 
+     - 
      - E
    * - Loop phase margin
      - both ranges
-     - 83.1
-     - 84.5
-     - 85.8
+     - 80.6
+     - 82.0
+     - 83.4
      - deg
      - E
    * - Input force noise
@@ -290,7 +366,7 @@ run.
    * - Park error, wide
      - after a range change under park
      - 0.00045
-     - 0.00063
+     - 0.00062
      - 0.00087
      - N
      - E
@@ -303,39 +379,47 @@ run.
      - E
    * - Model against channel
      - rate at 5 N, fine
-     - 0.134
-     - 0.134
+     - 0.164
+     - 0.164
      - 1.86
      - %
      - M, E
    * - Taxel model charge error
      - 1 ns against 100 us step
-     -
+     - 
      - 0.057
-     -
+     - 
      - %
      - bench
    * - SPIKE to gate
      - extracted capacitance
-     -
+     - 
      - 0
-     -
+     - 
      - fF
      - E
    * - Idle ratio, fine
      - I_exc at 0 N over firing threshold
-     - 0.4
-     - 0.44
-     - 0.47
-     -
+     - 0.400
+     - 0.436
+     - 0.465
+     - 
      - M
    * - Idle ratio, wide
      - I_exc at 0 N over firing threshold
-     - 0.6
-     - 0.64
-     - 0.68
-     -
+     - 0.601
+     - 0.642
+     - 0.676
+     - 
      - M
+
+The supply power at 20 N in wide is the mean over the whole interspike
+intervals of the wide bench's 20 N window. At ff_hot it reads 0.601 uW, just
+above the 0.6 uW that the specification sets for 5 N in fine at tt, which it
+does not cover. The onset force is the model's force at which I_exc first
+passes the neuron's firing threshold, both from the block runs of the model
+bench; the fine bench's 0.5 N point holds no spike at any corner, which
+agrees.
 
 Transfer curves
 ---------------
@@ -344,7 +428,7 @@ Transfer curves
 
 The lines are the model at each corner in 0.1 N steps, and the circles the
 extracted channel's rates from the fine and wide benches at the same corner
-(``make sweep``). Each transistor point is reached from its own park at 0 N.
+(``make sweep`` of commit 2050edf, before the level stage's bound sink). Each transistor point is reached from its own park at 0 N.
 At 0.5 N the neuron stays below its leak at every corner, so the fine slope
 is set by the 5 N rate. At the top of the wide range at ff_hot the model
 reads high. There ``diff`` comes within 0.3 V of VDD, and by the translinear
@@ -382,8 +466,10 @@ Wake-up
 
 The wake bench ramps the supply with RESET high, releases RESET at 0 N and
 presses to 5 N over 1 ms in the fine range. ``diff`` settles within 1.1 ms at
-tt, and the second interspike interval is within 0.06 % of the steady one
-(E). ``make plots`` runs this bench on the extraction at tt.
+tt, and the second interspike interval is within 0.03 % of the steady one
+(E, CI run of commit 1534118). The plot was drawn by ``make plots``, which
+runs this bench on the extraction at tt, before the level stage's bound
+sink.
 
 Mismatch
 --------
@@ -437,7 +523,9 @@ seed 1).
      - 0.52 / 0.76
 
 The transistors' sigma/mean of the fine slope over the matching row's 20
-seeds at tt is 0.041 (E, the same ``make yield``). The model reads it lower
+seeds at tt is 0.041 (E, the same ``make yield``). The CI run of commit
+1534118 reads 0.040 on its own draw of the 20 seeds, which changes whenever
+the device list does. The model reads it lower
 (0.033) because it leaves out the neuron's own devices, the bias diodes of
 ``thr`` and ``refr``, and the 0.5 N point, which the bench takes as
 (n + 1) / window. At the 99.9th percentile the fine idle ratio exceeds its
@@ -482,9 +570,9 @@ at 5 N in the fine range and prints the difference as ``rate_error_pct``.
      - b
      - T_r (ms)
    * - tt
-     - 692.7
-     - 693.7
-     - 0.13
+     - 692.5
+     - 693.6
+     - 0.16
      - 0.910
      - 598 / 877
      - 46.9
@@ -504,7 +592,7 @@ at 5 N in the fine range and prints the difference as ``rate_error_pct``.
    * - ff_hot
      - 2030
      - 1999
-     - 1.58
+     - 1.57
      - 1.187
      - 528 / 775
      - 61.5
@@ -514,9 +602,10 @@ at 5 N in the fine range and prints the difference as ``rate_error_pct``.
 
 The effective feedback capacitance is the taxel's charge over the shift of
 ``diff`` at the top of each range, so it holds the loop's finite gain and the
-wiring on ``diff`` as well as the MIM units. The fit keeps the best of 24
-starts, since the refractory period and b trade against each other, and
-holds every neuron run within 3.6 % at every corner. I_L lies between the
+wiring on ``diff`` as well as the MIM units. The refractory period and b
+trade against each other, so the fit scans I_L over 13 points between its
+bounds, fits the other three at each and keeps the best. It holds every
+neuron run within 3.3, 2.9 and 3.6 % at tt, ss_cold and ff_hot. I_L lies between the
 highest current that gives at most one spike in 0.8 s and the lowest that
 gives more.
 
@@ -537,19 +626,21 @@ The sequencer is synthesised and routed by the kit's stock OpenROAD flow
    * - Figure
      - Value
    * - Worst setup slack, slow and fast
-     - 24,515.59 ns
+     - 24,515.58 ns
    * - Worst hold slack, slow and fast
-     - 0.15 ns
+     - 0.1 ns
    * - Routing and DRC violations
      - 0
    * - Cells, without and with fill
-     - 127 and 414
+     - 138 and 455
    * - Die
-     - 3,381 um2
+     - 3,813 um2
 
-Figures from the flow bench of the CI run of commit 97a3d7c. The inputs are
+Figures from the flow bench of the CI run of commit 1534118. The inputs are
 asynchronous and pass two flip-flops, so their delays only bound the path into
-the first stage. The self-checking Icarus bench and its reset test read 0
+the first stage. Refresh also clocks its own capture flip-flop, and the
+constraints give it a clock of its own, unrelated to clk, whose 100 ns high
+time is the shortest pulse to be caught. The self-checking Icarus bench and its reset test read 0
 failures in the same run.
 
 Layout
@@ -564,4 +655,7 @@ group of the mirror bank is one interdigitated or common-centroid row. RESET
 and RANGE reach the input stage on the side away from the gate, and the
 neuron sits in the far corner, so no digital line runs beside or over the
 gate net. The extraction holds no capacitance from SPIKE or its inverse to
-the gate net.
+the gate net. A review copy that draws a 50 um spur of SPIKE 0.14 um beside
+the gate net reads 5.63 fF on the same coupling bench
+(``make review-spike_beside_gate``, commit 34a0ee6), so the zero is an
+absence of coupling and not a blind bench.

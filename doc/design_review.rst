@@ -5,7 +5,11 @@ The channel architecture was reviewed by reading and arithmetic before any
 circuit was built, working concrete cases through it. Each finding below held
 for the architecture, was fixed in it, and has the test or run named beside
 it. A second reading added S1 to S3, and a third, of the first circuit and
-the changed architecture, added R10 to R16.
+the changed architecture, added R10 to R16. A fourth, of the drawn and
+extracted channel, added R17 to R22, and a fifth, of the plan as changed for
+them, added R26. R17, R19, R20 and R26 are open. Their fixes belong to the
+work on the gate's leakage, the top of the wide range and the zero over
+supply and temperature, and their status says what has been run so far.
 
 The status column says what was run and what it read. "Schematic run" is
 ``signoff sim`` of the named bench at tt, ss_cold and ff_hot on the
@@ -14,8 +18,9 @@ capacitors grew to their final 1.5 pF and 1 pF. "CI run" is the
 ``signoff run`` of ``.ci/run`` on a clean clone of the named commit, on the
 extraction of the drawn channel. "Review run" is
 ``make review``, one copy of the project a case with the patch under
-``tests/cases/review`` (or ``tests/faults``) applied, run once on the
-schematic outside CI. The README's results come from the extraction of the
+``tests/cases/review`` (or ``tests/faults``) applied, run once outside CI on
+the schematic, or on the copy's own extraction where the patch changes the
+drawing. The README's results come from the extraction of the
 drawn channel in CI.
 
 .. list-table::
@@ -204,6 +209,102 @@ drawn channel in CI.
      - idle over 20 seeds at tt and at ff_hot
      - Review run (review-seeds): no spike in any of 20 seeds at tt or
        ff_hot; the wide idle ratio is 0.64 at tt (corner bench).
+   * - R17
+     - The zero follows the supply and the temperature. After a park the
+       gate's charge is fixed and the loop holds the gate at VDD less V_SG,
+       so the taxel's 2 pF to its plate at VSS turns each move of that point
+       into charge as force does, about 100 N/V at tt and 0.2 N/K. The same
+       drive sets the exponent, so the rate at 5 N spans a factor of 4.4 over
+       the supply and temperature range.
+     - serious
+     - Open. The taxel's driven plate referenced to a copy of the park point
+       less a drive flat in temperature, or put at VDD, to be chosen by
+       analysis
+     - project rows zero_supply (at most 0.1 N per 10 mV), zero_temperature
+       (at most 0.05 N/K) and curve_spread (at most 2 over the nine supply and
+       temperature points at tt)
+     - Not built; no bench yet.
+   * - R18
+     - A park under load leaves the level stage's current unbounded. Parked
+       at 5 N in fine and unloaded, ``diff`` falls below its park point and
+       Mp1 carries exponentially more.
+     - serious
+     - An NMOS sink from ``nbias`` in Mp2's drain, 32/1 um, about 2.4 times
+       I1, in triode near 14 mV at rest
+     - project row park_loaded_power, at most 0.6 uW at every corner, the
+       worse of a park at 5 N in fine and one at 20 N in wide, each unloaded
+       within 1 ms and averaged over the next 100 ms
+     - Before the sink (``signoff sim`` on the extraction of commit e0bc0df):
+       0.975, 0.465 and 2.32 uW in fine and 8.13, 2.41 and 10.7 uW in wide at
+       tt, ss_cold and ff_hot. CI run of commit 1534118: 0.314, 0.262 and
+       0.470 uW, no spike in either unloaded window, and 694, 182 and 1996
+       Hz at 5 N after a refresh at 0 N.
+   * - R19
+     - The gate leaks 11 fA at 5 N in fine and 25 fA at 20 N in wide at
+       ff_hot, against a budget of 10 fA, and a 3 N grip in fine held 2 s
+       at ff_hot loses 0.5 N.
+     - moderate
+     - Open. Least drain on the gate-side switch device, ``reset_b`` kept
+       clear by routing, and the loop gain that sets gate less park raised if
+       still high
+     - hold at ff_hot: 5 N in fine at most 0.04 N and 20 N in wide at most
+       0.09 N; a 3 N grip in fine held 2 s at ff_hot loses at most 0.2 N
+     - CI run of commit 1534118: 0.045 N at 5 N in fine and 0.224 N at 20 N
+       in wide at ff_hot, both above the bounds of this row. The 2 s grip
+       bench is not built.
+   * - R20
+     - The top of wide is not settled in its window. Below a picoampere in
+       Mp1, ``vin`` settles with a time constant near 0.1 s, so the rates at
+       14 to 20 N at ff_hot still climb at the end of their 25 ms windows and
+       the least wide step reads the window, not the curve.
+     - serious
+     - Open. The level stage kept fast at its lowest current, and every rate
+       window judged settled
+     - wide at every corner printing settle_error_pct per level; model
+       agreement at 20 N in wide
+     - Not built; the wide bench prints no settling figure yet.
+   * - R21
+     - CI fails on a new machine. signoff runs under the interpreter of
+       ``PYTHON_EXE``, which there has no klayout module, and ``make`` on a
+       fresh clone stopped before any layout was drawn.
+     - serious
+     - Every make target that runs Python installs the pinned packages into
+       ``python3`` and ``PYTHON_EXE`` first, the transfer target draws the
+       layout, and ``.ci/run`` installs only system packages
+     - ``.ci/run`` on a clean clone with an empty HOME after klayout is
+       removed from ``PYTHON_EXE``; ``make`` on a fresh clone
+     - Run on commit 1534118 with klayout removed from ``PYTHON_EXE`` and scipy,
+       matplotlib, pytest and klayout from ``python3``: both configurations
+       SIGNOFF PASS in 18.7 minutes of wall time and 1.71 hours of CPU
+       time on 8 cores. ``make`` on a fresh clone of commit c080cb2 in the
+       same state printed the transfer table in 5.6 minutes.
+   * - R22
+     - A refresh edge during a park or a range change is dropped, and a pulse
+       shorter than a clock period can be missed. The coupling rows read
+       exactly 0 fF with no case that shows they can read more. The datasheet
+       gives no onset force, no power at the top of wide and no rule that
+       IREF must flow before the first release.
+     - moderate
+     - Refresh sets a flag flip-flop of its own, clocked by refresh, which
+       holds the request until it is served after the park; a coupling case
+       with SPIKE drawn beside the gate net; datasheet lines for each
+     - sequencer bench cases (a refresh during the power-up park and during
+       a refresh's park, pulses of 1 us and 100 ns between clock edges); the
+       coupling review case; the datasheet
+     - The Icarus bench reads 0 failures, and 260 with the earlier sequencer
+       (33 of them in the new cases). Review run (review-spike_beside_gate,
+       commit 34a0ee6, on the copy's extraction): a 50 um met2 spur of SPIKE
+       at 0.14 um beside the gate net reads 5.63 fF, against 0 fF without
+       it. The datasheet gives the onset force and the power at 20 N in wide
+       from the CI run of commit 1534118, and the IREF rule.
+   * - R26
+     - A 1 % settled rule fails on the slow windows low in wide, where the
+       two fifths of a window sit 0.1 s apart and the gate's leakage alone
+       moves the rate by a few per cent.
+     - moderate
+     - Open. The rule held at 10 N and above in wide, and printed below
+     - wide at every corner
+     - Not built, as R20.
    * - S1
      - A four-cycle park is too short at ss_cold. After a range change
        ``diff`` is still some 7.5 N off its park point after four cycles,

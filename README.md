@@ -26,7 +26,7 @@ spread.
  driven plate (VSS)
       ||  taxel, C(F)
  TAXEL+--gate--[input_stage]--diff--[level_stage]--vin--[transconductor]--exc--[neuron]--SPIKE
-                 ^   ^   Cfb A+B          ^ offset                          leak thr refr ^
+                 ^   ^   Cfb A+B          ^ offset, nbias                   leak thr refr ^
             RESET  RANGE                  |                                               |
  IREF --[mirror_bank]-- nbias, offset(RANGE), leak, thr, refr ---------------------------+
  clk rst_n range_req refresh --[dattap_seq]-- RESET RANGE ready
@@ -39,7 +39,7 @@ spread.
 | VDD | supply | 1.62 to 1.98 V | supply, 0 to 70 C |
 | VSS | supply | ground | |
 | TAXEL | analog | gate | the taxel's sensing plate; its driven plate is at VSS |
-| IREF | analog | VDD | 5 nA sunk from this pin into the mirror bank's PMOS diode |
+| IREF | analog | VDD | 5 nA sunk from this pin into the mirror bank's PMOS diode; it must flow before the first release |
 | RESET | input | VDD | high parks the input stage, gate shorted to `diff` through the T-switch |
 | RANGE | input | VDD | low selects fine (0 to 5 N), high selects wide (0 to 20 N); changes only while RESET is high |
 | SPIKE | output | VDD | one full-swing high pulse per spike |
@@ -51,19 +51,33 @@ The sequencer `dattap_seq` drives RESET and RANGE.
 | clk | input | 32.768 kHz |
 | rst_n | input | asserted low asynchronously, released on a clock edge |
 | range_req | input | requested range, through two flip-flops |
-| refresh | input | a rising edge asks for a park in the present range |
+| refresh | input | a rising edge of any width asks for a park in the present range; it is held until served |
 | reset, range | output | RESET and RANGE of the channel |
 | ready | output | high 164 cycles (5 ms) after each release |
 
 Every park lasts 164 cycles (5 ms). On a range change the sequencer drops
 ready, raises RESET, changes RANGE two cycles later and releases RESET 164
-cycles after that.
+cycles after that. A refresh edge sets a flip-flop of its own, so a pulse
+shorter than a clock period is caught, and a refresh that comes during a park
+gets a park of its own once that one ends. A range change waiting at the same
+time goes first, and its park serves the refresh. An edge in the one cycle
+after a request is taken joins the park just started, which still releases
+at least 162 cycles after it.
 
 The force present during a park becomes the channel's zero. The taxel must
 therefore be unloaded during every park: at power-up, on a range change and
 on a refresh. Ready says only that the park is over and the biases have
 settled; it does not confirm a valid zero. Select wide before gripping above
-5 N, since a range change under load erases the force that is present.
+5 N, since a range change under load erases the force that is present. IREF
+must flow before the first release. A park without it leaves the gate at a
+point from which it cannot return, a finding of the design review that was
+not simulated here.
+
+A park under load does no harm beyond a wrong zero. Once the taxel is
+unloaded, `diff` sits below its park point by the load's shift and the
+channel gives no spike, while a sink from `nbias` bounds the level stage's
+current at about 2.4 times its rest value, so the supply stays near its idle
+power. A refresh with the taxel unloaded restores the zero.
 
 ## Key parameters
 
@@ -74,6 +88,7 @@ settled; it does not confirm a valid zero. Select wide before gripping above
 | Ranges | fine 0 to 5 N (feedback A, two units), wide 0 to 20 N (A and B, three units) |
 | Feedback unit | cap_mim_m3_1, 11.35 x 11.35 um, about 0.26 pF |
 | Reference current | 5 nA |
+| Level stage bound | about 2.4 times its 20 nA rest current |
 | Channel area | 41,816 um2 (238.17 x 175.57 um) |
 | Power at 5 N, tt | 0.216 uW |
 
@@ -82,57 +97,64 @@ settled; it does not confirm a valid zero. Select wide before gripping above
 Every row of the specification with its limit and its figure at each corner.
 Every transistor figure comes from the extraction of the drawn and assembled
 channel (`dattap` with its five leaves, capacitance only), in the
-`signoff run` that `.ci/run` made on a clean clone of commit 97a3d7c, whose
-circuits, layout, model and flow are those of this commit. The netlist column
-is the one that `spec/values.csv` names for the figure, and "configured" is
-the configuration's, which here is the extraction. Power and matching are
-specified at tt alone, holding and the quiet rows at ff_hot alone. The model
-row compares the model's rate at 5 N with the channel's, both from the model
-bench, and the sequencer's rows come from Icarus and the stock OpenROAD flow.
+`signoff run` that `.ci/run` made on a clean clone of commit 1534118. The
+netlist column is the one that `spec/values.csv` names for the figure, and
+"configured" is the configuration's, which here is the extraction. Power and
+matching are specified at tt alone, holding and the quiet rows at ff_hot
+alone. The model row compares the model's rate at 5 N with the channel's,
+both from the model bench, and the sequencer's rows come from Icarus and the
+stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |:--|:--|--:|--:|--:|:--|
-| fine_slope (Hz/N) | >= 15 | 153 | 39.0 | 441 | configured |
+| fine_slope (Hz/N) | >= 15 | 153 | 39.0 | 442 | configured |
 | fine_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | configured |
 | wide_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | configured |
-| wide_steps (Hz) | >= 3 | 62.6 | 16.0 | 6.48 | configured |
+| wide_steps (Hz) | >= 3 | 62.6 | 16.0 | 6.41 | configured |
 | function_typical (Hz) | >= 67.5 | 693 |  |  | configured |
-| function (Hz) | >= 67.5 | 693 | 182 | 1987 | configured |
-| holding (N) | <= 1 |  |  | 0.225 | configured |
-| wake_settle (ms) | <= 5 | 1.1 | 1.06 | 1.41 | configured |
-| wake_isi (%) | <= 10 | 0.059 | 0.0023 | 2.99 | configured |
+| function (Hz) | >= 67.5 | 693 | 182 | 1993 | configured |
+| holding (N) | <= 1 |  |  | 0.224 | configured |
+| wake_settle (ms) | <= 5 | 1.10 | 1.06 | 1.41 | configured |
+| wake_isi (%) | <= 10 | 0.0265 | 0.00363 | 2.97 | configured |
 | wake_isi_time (ms) | <= 60 | 4.78 | 16.8 | 2.08 | configured |
 | power (uW) | <= 0.6 | 0.216 |  |  | configured |
-| matching (sigma/mean) | <= 0.08 | 0.041 |  |  | configured |
-| stability (deg) | >= 60 | 84.5 | 83.1 | 85.8 | configured |
-| model_agreement (%) | <= 10 | 0.13 | 1.86 | 1.58 | configured |
+| matching (sigma/mean) | <= 0.08 | 0.0395 |  |  | configured |
+| stability (deg) | >= 60 | 82.0 | 80.6 | 83.4 | configured |
+| model_agreement (%) | <= 10 | 0.164 | 1.86 | 1.57 | configured |
 | logic_bench (failures) | 0 | 0 |  |  | Icarus |
-| setup_slack (ns) | >= 0 | 24515.59 |  |  | flow |
-| hold_slack (ns) | >= 0 | 0.15 |  |  | flow |
+| setup_slack (ns) | >= 0 | 24515.58 |  |  | flow |
+| hold_slack (ns) | >= 0 | 0.1 |  |  | flow |
 | route_violations | 0 | 0 |  |  | flow |
 | force_noise (N, stretch) | <= 0.05 | 0.0024 | 0.0032 | 0.0018 | configured |
 | quiet_fine (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 | quiet_wide (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 
 The holding figure is the worst of three levels at ff_hot: 1.2e-4 N at 0 N,
-0.046 N at 5 N in fine and 0.225 N at 20 N in wide. The 20 N level took 599 s
-of analysis time. The model's rates at 5 N are 693, 185 and 2030 Hz against
-the channel's 694, 182 and 1999 Hz at tt, ss_cold and ff_hot. The sequencer's
-slacks are the worst of the slow and fast Liberty corners with a 5 % derate,
-the setup slack on a 30.5 us period. The datasheet has the model's transfer
-curves and its mismatch yield.
+0.045 N at 5 N in fine and 0.224 N at 20 N in wide. The model's rates at
+5 N are 692, 185 and 2030 Hz against the channel's 694, 182 and 1999 Hz at tt, ss_cold
+and ff_hot. The loop's margin sits about 2.5 degrees below its
+figure before the level stage's bound sink, whose gate shares `nbias` with
+the input stage's sink. The sequencer's slacks are the worst of the slow and fast Liberty
+corners with a 5 % derate, the setup slack on a 30.5 us period. The matching
+figure comes from a new draw of its 20 fixed seeds whenever the device list
+changes: it read 0.041 before the level stage's bound sink, 0.051 with that
+sink's first 64/4 um cut (CI run of commit 0ecc067) and 0.040 now. The
+datasheet has the model's transfer curves and its mismatch yield.
 
 The channel's own configuration, `signoff/channel.toml`, holds the drawn cell
 to the function row on the same extraction, with zero DRC errors in KLayout
-and Magic and an LVS match in netgen. In the same CI run it read 693, 182 and
-1987 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted gate-via fault in
-LVS, and ended SIGNOFF PASS. `signoff/dattap.toml` ended SIGNOFF PASS too,
-with its three planted faults caught: the transconductor drawn at 121 um
-(fine_idle, 46 spikes at ff_hot), the transconductor drawn as wide as the
-stack (the model's idle_ratio_fine, 0.82 to 0.95) and RANGE changed in the
-cycle that RESET rises (logic_bench, 474 failures). Both configurations run
-side by side, and CI took 24.7 minutes of wall time and 2.54 hours of CPU
-time on 8 cores.
+and Magic and an LVS match in netgen. Its function bench parks, releases and
+presses to 5 N in fine from a source on RESET, since the whole channel with
+its sequencer runs in the other configuration. In the same CI run it read
+694, 182 and 1995 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted gate-via
+fault in LVS, and ended SIGNOFF PASS. `signoff/dattap.toml` ended SIGNOFF
+PASS too, with its three planted faults caught: the transconductor drawn at
+121 um (fine_idle, 45 spikes at ff_hot), the transconductor drawn as
+wide as the stack (the model's idle_ratio_fine, 0.82 to 1.00) and RANGE changed
+in the cycle that RESET rises (logic_bench, 535 failures). `.ci/run`
+ran on a clean clone with an empty HOME after klayout had been removed from
+`PYTHON_EXE` and scipy, matplotlib, pytest and klayout from `python3`, and
+took 18.7 minutes of wall time and 1.71 hours of CPU time on 8 cores.
 
 The project adds rows of its own, in the same run.
 
@@ -142,26 +164,35 @@ The project adds rows of its own, in the same run.
 | spike_coupling (fF) | <= 0.02 | 0 |  |  | configured |
 | spike_b_coupling (fF) | <= 0.02 | 0 |  |  | configured |
 | park_return_fine (N) | <= 0.1 | 0.0003 | 0.0004 | 0.00022 | configured |
-| park_return_wide (N) | <= 0.1 | 0.00063 | 0.00087 | 0.00045 | configured |
-| taxel_charge (%) | <= 0.1 | 0.057 |  |  | configured |
+| park_return_wide (N) | <= 0.1 | 0.00062 | 0.00087 | 0.00045 | configured |
+| park_loaded_power (uW) | <= 0.6 | 0.314 | 0.262 | 0.470 | configured |
+| taxel_charge (%) | <= 0.1 | 0.0569 |  |  | configured |
 | step_error (%) | <= 1 | 0.263 | 0.138 | 0.195 | configured |
-| idle_ratio_fine (model) | <= 0.5 | 0.44 | 0.40 | 0.47 | configured |
-| idle_ratio_wide (model) | <= 0.9 | 0.64 | 0.60 | 0.68 | configured |
+| idle_ratio_fine (model) | <= 0.5 | 0.436 | 0.400 | 0.465 | configured |
+| idle_ratio_wide (model) | <= 0.9 | 0.642 | 0.601 | 0.676 | configured |
 | exc_span (e-folds, stretch) | 2 to 3 | 3.36 | 2.48 | 4.67 | configured |
 
 The bias kick is the worst peak-to-peak swing of `nbias`, `offset`, `leak`,
 `thr` and `refr` between 150 and 250 ms after release at 5 N. The coupling
 rows read the extracted capacitance from SPIKE and from the neuron's inverted
 spike to the gate net; no capacitor was extracted between them, so both read
-0. The park-return rows start the function bench with the gate off balance
-and hold `diff` at every release to its DC park point. The neuron's step
-error holds each interval of the neuron alone at the 20 us step within 1 % of
-the mean at 1 us, at 1 nA and 100 nA. The model's idle ratios are I_exc at
-0 N over the least input current at which the neuron alone fires, both from
-the model bench's block runs. The span of I_exc has a budget of 2 to 3
-e-folds and gates nothing; the design runs longer at tt and ff_hot to keep
-the ss_cold slope. Force noise is an estimate from `.noise` of the input
-stage and level stage, referred to force.
+0. A review copy with a 50 um spur of SPIKE drawn 0.14 um beside the gate net
+reads 5.63 fF on the same bench (`make review-spike_beside_gate`, commit
+34a0ee6). The park-return rows start the function bench with the gate off
+balance and hold `diff` at every release to its DC park point. The loaded-park
+row is the worse of two parks, at 5 N in fine and at 20 N in wide, each
+unloaded within 1 ms of release and averaged over the next 100 ms. In fine
+it reads 0.314, 0.262 and 0.429 uW at tt, ss_cold and ff_hot, with `diff`
+165, 107 and 242 mV below its park point, and in wide 0.314, 0.262 and
+0.470 uW, 350, 227 and 438 mV below. Neither window holds a spike, and after
+a refresh at 0 N the same bench reads 694, 182 and 1996 Hz at 5 N. The neuron's step error holds each interval of
+the neuron alone at the 20 us step within 1 % of the mean at 1 us, at 1 nA
+and 100 nA. The model's idle ratios are I_exc at 0 N over the least input
+current at which the neuron alone fires, both from the model bench's block
+runs. The span of I_exc has a budget of 2 to 3 e-folds and gates nothing; the
+design runs longer at tt and ff_hot to keep the ss_cold slope. Force noise is
+an estimate from `.noise` of the input stage and level stage, referred to
+force.
 
 ## Parked gate voltage, drive and exponent
 
@@ -180,16 +211,18 @@ extraction.
 The offset sink has least headroom at ss_cold, the edge of saturation. Its
 replica in the leak path sits at the same point, so the idle ratio holds, and
 both idle rows read no spike over 20 seeds at tt and ff_hot on the schematic
-(`make review`). The extraction lowers I_exc at rest by some 15 % against
-the schematic, so the wide idle ratio sits below its 0.6 to 0.75 budget at
-tt while both wide rows still hold.
+(`make review`, before the level stage's bound sink). The extraction lowers
+I_exc at rest by some 15 % against the schematic, so the wide idle ratio sits
+below its 0.6 to 0.75 budget at tt while both wide rows still hold. The bound
+sink sits in triode at rest and leaves these figures as they were in the CI
+run of commit 97a3d7c to three digits.
 
 ## Crossings
 
 Each block's shortest bench also ran once, outside CI, at the crossings of
 the supply and temperature ranges and with the passives skewed against the
-transistors (`make crossings`, schematic). `doc/crossings.rst` has the whole
-table.
+transistors (`make crossings`, schematic, before the level stage's bound
+sink, which was not run there). `doc/crossings.rst` has the whole table.
 
 | Corner | Rate at 5 N (Hz) | Phase margin (deg) | Step error (%) | Drive (V) |
 |:--|--:|--:|--:|--:|
@@ -215,7 +248,8 @@ group as one interdigitated or common-centroid row with dummies: the PMOS
 unit mirror, the offset sink units with the wide chain split around them, the
 stack with its replica and the leak replica's output, and the eight leak diode
 units. Devices whose wells sit on their own source (the lower stack devices
-and the level stage's Mp2) have their own n-wells.
+and the level stage's Mp2) have their own n-wells. The level stage's bound
+sink is a row of eight 4/1 um fingers under Mp2's well.
 
 RESET and RANGE reach the input stage on the side away from the gate, and the
 neuron sits in the far corner, so no digital line runs beside or over the
@@ -252,11 +286,18 @@ flow scripts in `FLOW_HOME`, Yosys and KLayout, and the sign-off
 command `signoff`, which runs DRC, LVS and extraction and judges every figure
 against the specification's limits. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on
-the pending list.
+the pending list. signoff runs under its own interpreter, named by
+`PYTHON_EXE`, which needs the klayout module as well.
+
+Every target that runs Python first installs the pinned Python packages
+(`PACKAGES` in the Makefile) into `python3`, and klayout into `PYTHON_EXE`,
+so a fresh clone needs only the system tools. On a fresh clone with those
+packages removed, `make` printed the transfer table in 5.6 minutes (commit
+c080cb2).
 
 | Command | What it does |
 |:--|:--|
-| `make` | builds the sequencer for d_cosim and prints the fine and wide rates at tt as a table |
+| `make` | installs the Python packages, draws the layout, builds the sequencer for d_cosim and prints the fine and wide rates at tt as a table |
 | `make layout` | draws every cell into `build/gds/` |
 | `make test` | runs the Python tests |
 | `make check` | runs the tests, draws the layout and runs `signoff run` on `signoff/dattap.toml` and `signoff/channel.toml` |
@@ -264,10 +305,11 @@ the pending list.
 | `make sweep` | the model's transfer curves at 0.1 N with the extracted channel's points, into `doc/sweep.csv`, outside CI |
 | `make yield` | the model's 2,000-sample mismatch yield at each corner, into `doc/yield.csv`, outside CI |
 | `make plots` | the datasheet's plots from those records, a wake run and the layout |
-| `make review` | the review runs of `doc/design_review.rst`, outside CI |
+| `make review` | the review runs of `doc/design_review.rst`, outside CI; the cases that must miss a row end in an error, so run it with `-k` |
 | `make crossings` | the crossings of `doc/crossings.rst`, outside CI |
 
-CI runs `.ci/run`, which installs what it uses and calls `make check`.
+CI runs `.ci/run`, which installs the system packages that it uses and calls
+`make check`.
 
 ## Measurements
 
@@ -275,9 +317,12 @@ A spike is a rising crossing of SPIKE through VDD/2. A rate is the inverse of
 the mean of at least three interspike intervals after the first, so a window
 needs five spikes. At the low end of a slope or step (0 N and 0.5 N) the rate
 is (n + 1) / window, which can only overstate it. Every force level is reached
-from its own park at 0 N with the force ramped in 1 ms after release. Holding
-and settling are read as charge on the input node at `diff`, in newtons, with
-tightened abstol, chgtol and vntol. The loop is measured with the reset switch
-off and a bench-only 1 Tohm path from gate to `diff`. Every bench runs with
-gmin at 1e-15 and reltol at 1e-5, and every spiking bench takes at most 20 us
-a step.
+from its own park at 0 N with the force ramped in 1 ms after release, and each
+5 N window in fine is 45 ms, which holds at least five spikes at ss_cold.
+Holding and settling are read as charge on the input node at `diff`, in
+newtons, with tightened abstol, chgtol and vntol. The loop is measured with
+the reset switch off and a bench-only 1 Tohm path from gate to `diff`. Every
+bench runs with gmin at 1e-15 and reltol at 1e-5, and every spiking bench
+takes at most 20 us a step. The whole-channel bench runs the sequencer's
+clock with 100 ns edges, since the clock reaches only the sequencer's input
+bridge.
