@@ -4,9 +4,9 @@ function: the drawn channel parked, released and pressed to 5 N in the fine rang
 .include $ROOT/cells/dattap.spice
 
 * TIMING
-* RESET comes from a source, since the whole channel with its sequencer is
-* judged in its own configuration. The window holds at least five spikes at
-* ss_cold.
+* RESET comes from a source, since the whole channel with its sequencer runs
+* in the configuration that holds every row. The window holds at least five
+* spikes at ss_cold.
 .param park = 5m ramp = 1m edge = 5n window = 45m
 .param stop = {park + 0.1m + ramp + window}
 .csparam stop = {stop}
