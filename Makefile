@@ -12,12 +12,15 @@ all: transfer
 # PYTHON PACKAGES
 # The project's scripts run under python3 and signoff under its own
 # interpreter, PYTHON_EXE, which reads layouts with klayout. On a new machine
-# neither holds them all, so every target that runs Python installs them first.
+# neither holds them all, so every target that runs Python installs the pinned
+# version of each module that is missing. A module already there is left as
+# the machine has it.
 PIP_INSTALL := -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore
+missing = $(strip $(foreach package,$(2),$(if $(shell "$(1)" -c 'import $(firstword $(subst ==, ,$(package)))' 2>/dev/null && echo found),,$(package))))
 packages:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the interpreter that signoff runs under"; exit 1; }
-	$(PYTHON) $(PIP_INSTALL) $(PACKAGES)
-	"$(PYTHON_EXE)" $(PIP_INSTALL) $(filter klayout==%,$(PACKAGES))
+	$(if $(call missing,$(PYTHON),$(PACKAGES)),$(PYTHON) $(PIP_INSTALL) $(call missing,$(PYTHON),$(PACKAGES)),@echo "python3 has every pinned package")
+	$(if $(call missing,$(PYTHON_EXE),$(filter klayout==%,$(PACKAGES))),"$(PYTHON_EXE)" $(PIP_INSTALL) $(call missing,$(PYTHON_EXE),$(filter klayout==%,$(PACKAGES))),@echo "$(PYTHON_EXE) has klayout")
 
 include rtl/rtl.mk
 include layout/layout.mk
