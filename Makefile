@@ -62,8 +62,9 @@ review_bench_wide_short := wide --corner tt
 review_bench_wide_step := wide --corner tt
 review_bench_idle_ratio := idle --corner tt
 review_patch_idle_ratio := tests/faults/idle_ratio.patch
-REVIEW_LAYOUT_CASES := spike_beside_gate
+REVIEW_LAYOUT_CASES := spike_beside_gate hold_channel
 review_bench_spike_beside_gate := coupling
+review_bench_hold_channel := hold --corner ff_hot
 
 .PHONY: review review-seeds crossings $(REVIEW_CASES:%=review-%) $(REVIEW_LAYOUT_CASES:%=review-%)
 review: $(REVIEW_CASES:%=review-%) $(REVIEW_LAYOUT_CASES:%=review-%) review-seeds

@@ -55,7 +55,7 @@ set at_5n = "$&at_5n"
 * I_exc against diff, with exc held where the neuron holds it at rest
 alter vexc dc = rest_exc
 alter vexc_wide dc = rest_exc
-dc vsweep $&low $&high 0.5m
+dc vsweep $&low $&high 2m
 let exc_a = abs(i(vexc))
 meas dc exc_rest_a find exc_a at=$at_rest
 meas dc exc_0p5n_a find exc_a at=$at_0p5n

@@ -5,9 +5,9 @@ fine: rate at 0.5 N and 5 N, each from its own park
 
 * TIMING
 * The low end gets a long window, since (n + 1) / window overstates it. The
-* 5 N window holds at least five spikes at ss_cold.
+* 5 N window holds at least seven spikes at ss_cold.
 .param park = 5m ramp = 1m edge = 5n
-.param low = 150m high = 45m
+.param low = 100m high = 35m
 .param r1 = {park}
 .param p2 = {r1 + 0.1m + ramp + low}
 .param r2 = {p2 + park}

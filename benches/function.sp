@@ -9,14 +9,14 @@ function: whole channel with its sequencer, from power-up to a range change
 * TIMING
 * Requests and force changes fall between clock edges. Each force level is
 * applied once ready is high and removed before the next park. The fine hold
-* gives five spikes at ss_cold, and the wide one only settles diff for its
+* gives seven spikes at ss_cold, and the wide one only settles diff for its
 * newtons-per-volt scale.
 .param period = {1 / 32768}
 .param start = 1m
-.param press = 12m ramp = 1m hold = 45m
-.param request = {62m + period / 4}
-.param press_wide = 73m hold_wide = 5m
-.param stop = 82m
+.param press = 12m ramp = 1m hold = 35m
+.param request = {52m + period / 4}
+.param press_wide = 63m hold_wide = 5m
+.param stop = 72m
 .csparam stop = {stop}
 
 Vdd vdd 0 {vdd}

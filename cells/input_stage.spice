@@ -5,12 +5,18 @@
 * 20 nA keeps V_SG low, which raises the drive on the taxel.
 XMpdiff diff gate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * four nbias units, 20 nA
-XMndiff diff nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMndiff sink nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Cascode, gate on park. Under force the gate sits below park by diff's rise
+* over the stage's gain, and the switch's junction on the gate leaks in
+* proportion. The cascode takes the sink's share out of that gain. W/L of 16
+* keeps its V_GS low, so the sink still has some 0.2 V at ss_cold.
+XMncas diff park sink vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * PARK TWIN
 * same devices at the same current, so park sits at the balance point of the gate
 XMppark park park vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMnpark park nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMnpark park_sink nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMnpcas park park park_sink vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * FEEDBACK CAPACITORS
 * Units of about 0.26 pF, drawn as A B A in one row inside a ring of
@@ -25,10 +31,10 @@ XCb gate bottom sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
 * Under force diff rises, so no junction on the gate may sit on diff. The
 * gate side has its well on park and its middle node is clamped to park
 * while RESET is low, which leaves its junctions and channel within the
-* twins' mismatch of zero bias at every force. Its drain on the gate is a
-* single finger, its contact set back 0.5 um from the gate so that the
-* reset_b gate track keeps clear of the gate net.
-XMsgate gate reset_b middle park sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.79 as=0.29 pd=3.58 ps=2.58
+* twins' mismatch of zero bias at every force. Its junction on the gate is
+* the gate's leakage at 70 C, so it has the least width and the least drain
+* that a contact allows.
+XMsgate gate reset_b middle park sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.139 pd=1.38 ps=1.5
 * well on diff: a well on vdd would add about 1 V of body bias at ss_cold
 XMsdiff middle reset_b diff diff sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum clamp, off while the switch conducts

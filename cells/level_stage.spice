@@ -3,8 +3,10 @@
 * a twin of the input device, so it carries the same 20 nA at park
 XMp1 vin diff vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * Same length as the stack and the transconductor. Its own well on vin keeps
-* the translinear loop free of body effect.
-XMp2 tail offset vin vin sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
+* the translinear loop free of body effect, and its gate-to-well capacitance
+* is then the larger part of vin's, so it has the least area that the
+* matching budget allows.
+XMp2 tail offset vin vin sky130_fd_pr__pfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * CURRENT BOUND
 * A park under load leaves diff below its park point once the taxel is
@@ -15,4 +17,20 @@ XMp2 tail offset vin vin sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=1
 * onto nbias, which also sets the input stage's sink inside its loop, and a
 * 64/4 um sink cost that loop 11 degrees of margin.
 XMbound tail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* CURRENT FLOOR
+* At the top of wide Mp1 falls below a picoampere, and vin, with some
+* 1.5 pF on it, would then settle over a tenth of a second. About 10 pA
+* from vdd sets the lowest current that vin sees, near 10 ms of settling at
+* ff_hot, and leaves I_exc at rest and in fine within a few per cent. The
+* floor caps I_exc near 60 nA at ff_hot, where the neuron is already held
+* by its refractory period.
+* 0.17 nA from a narrow nbias sink
+XMfloorn fgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* four diode units against one output 10 times longer, for 6 pA at ff_hot
+XMfloord1 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfloord2 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfloord3 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfloord4 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfloor vin fgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends level_stage

@@ -15,11 +15,11 @@ XMnbp2 nbias iref vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12.5 ad=4.06 as=4.06 pd
 XMnbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OFFSET STACK
-* Two equal diodes, the lower in its own well, fed by I_off. Wide, so that
-* two V_SG leave the sink headroom at 1.62 V and 0 C. The replica's sink
-* sits at the same point.
+* Two diodes fed by I_off, the lower in its own well and a twin of the level
+* stage's Mp2. Wide, so that two V_SG leave the sink headroom at 1.62 V and
+* 0 C. The replica's sink sits at the same point.
 XMstu stack stack vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
-XMstl offset offset stack stack sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
+XMstl offset offset stack stack sky130_fd_pr__pfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * 2.5 nA into a diode of two 100 um2 units
 XMofp offdiode iref vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=12.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMofn1 offdiode offdiode vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -44,11 +44,13 @@ XMoffw6 wide6 offdiode vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 p
 * hand one unit's share to the neuron, which leaks twice I_exc at 0 N: the
 * fine idle ratio is set by geometry and tracks the loop's errors.
 XMrdiff rdiff rdiff vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMrsink rdiff nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMrsink rsink nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the input stage's sink cascode, so the replica's sink sits at the same drain voltage
+XMrcas rdiff rdiff rsink vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMrp1 rvin rdiff vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMrp2 vss roffset rvin rvin sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
+XMrp2 vss roffset rvin rvin sky130_fd_pr__pfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XMrstu rstack rstack vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
-XMrstl roffset roffset rstack rstack sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
+XMrstl roffset roffset rstack rstack sky130_fd_pr__pfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XMroff1 roffset offdiode vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMroff2 roffset offdiode vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMrp3a leak rvin vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58

@@ -33,8 +33,10 @@ FINE_CHECK = (1.0, 2.0, 3.0, 4.0, 5.0)
 WIDE_CHECK = (2.0, 4.0, 8.0, 14.0, 20.0)
 PARALLEL = 4
 # Above this the DC sweep's I_1 is below a picoampere and vin has almost no
-# pull. The channel's top wide rate at ff_hot needs under 0.15 uA.
+# pull. The level stage's floor holds I_exc near 60 nA at ff_hot.
 CEILING = 1e-6  # A
+# The wide bench's window at 20 N, whose last two fifths are settled within 1 %
+TOP_WINDOW = 40e-3  # s
 LEAK_STEPS = 13  # points of the leak's scan between its bounds
 LONGEST = 0.8  # s, a neuron run
 
@@ -325,16 +327,24 @@ def force_noise(runner):
 
 # CHANNEL
 
-def channel(runner, window):
+def channel_job(level, span, window):
     stop = PARK + 0.1e-3 + 1e-3 + window
-    path = runner.deck("benches/model/channel.sp", "channel", {}, {"stop": f"{stop:.6g}"})
-    runner.run(path)
-    plot = one(runner.folder / "channel.raw")
+    name = f"channel_{span}_{level:g}n"
+    return ("benches/model/channel.sp", name, {"level": level, "wide": span == "wide"},
+            {"stop": f"{stop:.6g}"})
+
+
+def channel_rate(folder, level, span, settled=False):
+    """Rate of the channel's window at level; settled takes the window's last two fifths."""
+    plot = one(Path(folder, f"channel_{span}_{level:g}n.raw"))
     time = plot["time"]
     found = windows(time, plot["reset"], plot["force"], plot["range"], plot["vdd"])
-    held = pick(found, 5.0, "fine")
+    held = pick(found, level, span)
     times = spike_times(time, plot["spike"], plot["vdd"])
-    return rate(times, held.start, held.end).hz
+    if not settled:
+        return rate(times, held.start, held.end).hz
+    late = held.start + 0.6 * (held.end - held.start)
+    return rate(times, late, held.end).hz
 
 
 # CHARACTERISATION
@@ -422,9 +432,13 @@ def run_all(runner, corner, vdd, temp, pdk_root):
     params = model.load(folder / "params.json")
 
     predicted = float(model.transfer(params, 5.0, "fine"))
-    if predicted <= 0:
-        raise BlockError("the model gives no spikes at 5 N in the fine range")
-    measured = channel(runner, min(0.15, max(0.02, 12 / predicted)))
+    top = float(model.transfer(params, 20.0, "wide"))
+    if predicted <= 0 or top <= 0:
+        raise BlockError("the model gives no spikes at 5 N in the fine range or 20 N in the wide range")
+    runner.many([channel_job(5.0, "fine", min(0.15, max(0.02, 12 / predicted))),
+                 channel_job(20.0, "wide", TOP_WINDOW)])
+    measured = channel_rate(folder, 5.0, "fine")
+    measured_top = channel_rate(folder, 20.0, "wide", settled=True)
 
     rates_fine = model.transfer(params, np.array([0.5, 5.0]), "fine")
     rates_wide = model.transfer(params, model.WIDE_LEVELS, "wide")
@@ -434,6 +448,9 @@ def run_all(runner, corner, vdd, temp, pdk_root):
         "rate_error_pct": 100 * abs(predicted - measured) / measured,
         "model_rate_5n_hz": predicted,
         "channel_rate_5n_hz": measured,
+        "wide_error_pct": 100 * abs(top - measured_top) / measured_top,
+        "model_rate_20n_wide_hz": top,
+        "channel_rate_20n_wide_hz": measured_top,
         "model_slope_hz_per_n": float(model.fine_slope(rates_fine[0], rates_fine[1])),
         "model_step_min_hz": float(model.wide_steps(rates_wide)),
         "idle_ratio_fine": model.idle_ratio(params, "fine"),

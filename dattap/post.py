@@ -10,6 +10,7 @@ from .spikes import TooFewSpikes, largest, least, pulses, rate, spike_times, wit
 from .windows import TOLERANCE, pick, segments, windows
 
 WIDE_LEVELS = [float(f) for f in range(0, 22, 2)]
+SETTLED_FROM = 10.0  # N, wide levels whose windows are held settled
 BIASES = ("nbias", "offset", "leak", "thr", "refr")
 PARK_LIMIT = 0.1  # N
 STROBE = 100e-6  # s, bias read this long before a spike
@@ -133,6 +134,22 @@ def level_rate(report, times, window, level, low_end):
     return result.hz
 
 
+def part_rate(times, start, end):
+    """Inverse mean interval of the spikes within [start, end]; at least two needed."""
+    inside = within(times, start, end)
+    if len(inside) < 2:
+        raise TooFewSpikes(f"{len(inside)} spikes from {start:.6g} s to {end:.6g} s, 2 needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def settle_error(times, window):
+    """Rate over the window's last two fifths against the two fifths before, in per cent."""
+    fifth = (window.end - window.start) / 5
+    early = part_rate(times, window.start + fifth, window.start + 3 * fifth)
+    late = part_rate(times, window.start + 3 * fifth, window.end)
+    return 100 * abs(late - early) / late
+
+
 def level_windows(report, found, levels, span):
     picked = {}
     for level in levels:
@@ -181,6 +198,26 @@ def wide(report, path, park=None):
         interval_power(report, "power_20n_uw", plot, times, picked[WIDE_LEVELS[-1]])
     else:
         report.miss("power_20n_uw", "no 20 N window")
+
+    # settling of each window with spikes
+    held = {}
+    for level, window in picked.items():
+        if level == 0:
+            continue
+        name = f"settle_{tag(level)}n_pct"
+        try:
+            error = settle_error(times, window)
+        except TooFewSpikes as reason:
+            report.miss(name, f"{level:g} N window: {reason}")
+            continue
+        report.add(name, error)
+        if level >= SETTLED_FROM:
+            held[level] = error
+    needed = [level for level in WIDE_LEVELS if level >= SETTLED_FROM]
+    if len(held) == len(needed):
+        report.add("settle_error_pct", largest(held.items())[1])
+    else:
+        report.miss("settle_error_pct", "a window at 10 N or above has no settling figure")
 
     shared = shared_release(picked)
     lacking = [f"{level:g} N" for level in WIDE_LEVELS if rates.get(level) is None]
@@ -458,7 +495,8 @@ def level_figures(levels):
 
 BENCHES = {
     "fine": (fine, level_figures((0.5, 5.0)) + ["slope_hz_per_n"]),
-    "wide": (wide, level_figures(WIDE_LEVELS) + ["step_min_hz", "step_min_at_n", "power_20n_uw"]),
+    "wide": (wide, level_figures(WIDE_LEVELS) + ["step_min_hz", "step_min_at_n", "power_20n_uw"]
+             + [f"settle_{tag(level)}n_pct" for level in WIDE_LEVELS if level > 0] + ["settle_error_pct"]),
     "idle": (idle, ["fine_spikes", "wide_spikes"]),
     "quiet": (quiet, ["fine_spikes", "wide_spikes"]),
     "power": (power, level_figures((5.0,)) + ["total_uw"]),

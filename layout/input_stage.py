@@ -125,37 +125,58 @@ kit.rect(cell, "met4", kit.box(exit_x - 0.4, first.capm.bottom, first.capm.left,
 kit.via_stack(cell, exit_x, GATE_Y, "met2", "met4")
 
 # MN_DIFF AND ITS PARK TWIN, 32/8 EACH AS TWO FINGERS
-N_FINGERS = [("vss", "vss", "vss"), ("vss", "nbias", "park"), ("diff", "nbias", "vss"),
-             ("vss", "nbias", "diff"), ("park", "nbias", "vss"), ("vss", "vss", "vss")]
+N_FINGERS = [("vss", "vss", "vss"), ("vss", "nbias", "park_sink"), ("sink", "nbias", "vss"),
+             ("vss", "nbias", "sink"), ("park_sink", "nbias", "vss"), ("vss", "vss", "vss")]
 n_top = pmos_well_edge.bottom - 1.0 - 0.5 - kit.TAP
 n_y = n_top - (16 + 0.5 + 3 * 0.7 - 0.3)
 nmos = kit.mosfet_row(cell, "nfet", 16, 8, N_FINGERS, x=1.6, y=n_y)
-nring = kit.tap_ring(cell, nmos.box, "p")
+
+# THEIR CASCODES, 32/2 EACH AS FOUR FINGERS, UNDER THEM
+C_FINGERS = [("sink", "park", "diff"), ("diff", "park", "sink")] * 2 + \
+            [("park_sink", "park", "park"), ("park", "park", "park_sink")] * 2
+c_y = nmos.box.bottom - 1.3 - (8 + 0.5 + 4 * 0.7 - 0.3)
+cascode = kit.mosfet_row(cell, "nfet", 8, 2, C_FINGERS, x=1.6 + kit.joins(C_FINGERS), y=c_y)
+nring = kit.tap_ring(cell, nmos.box + cascode.box, "p")
 kit.tie(cell, nmos.track("vss"), nring)
-for x in (12.0, 40.0):
-    jumper(x, nmos.track("park"), pmos.track("park", 1))
+# a tap between the rows keeps the sinks' middle fingers within 15 um of one
+kit.tap_strip(cell, kit.box(nring.inner.left, nmos.box.bottom - 0.9, nring.inner.right, nmos.box.bottom - 0.61), "p")
+for x, net in ((4.0, "sink"), (7.0, "park_sink")):
+    jumper(x, cascode.track(net), nmos.track(net))
+for x in (12.0, 16.0):
+    jumper(x, cascode.track("park", 1), pmos.track("park", 1))
 
 # RESET T-SWITCH
-SETBACK = 0.5
-ys = GATE_Y - 1.7   # puts the gate-side drain track on the gate track
+ys = GATE_Y - 1.7   # puts the drain tracks of the 1 um devices on the gate track
 x = pmos_well_edge.right + 1.27 + 1.095 + 0.05
-sgate = kit.mosfet(cell, "pfet", 1, 0.15, 1, "gate", "reset_b", "middle", x=x + SETBACK, y=ys)
 
-# The contact on the gate side is set back from the switch's poly, and its
-# track stops at the via, which keeps reset_b's coupling to the gate under
-# 0.02 fF. The junction grows by SETBACK x w at zero bias.
-column = kit.box(x + SETBACK, ys - 0.05, x + SETBACK + 0.3, sgate.track("gate").top + 0.1)
-for name in ("licon", "li", "mcon", "met1", "via1", "met2"):
+# Gate side at the least width, its top edge in line with the others so the
+# drain tracks line up. Its drain on the gate is trimmed to the least the
+# contact allows: the contact sits at the poly spacing with the least
+# enclosure behind it.
+SWITCH_W = 0.42
+DRAIN = 0.27
+sgate = kit.mosfet(cell, "pfet", SWITCH_W, 0.15, 1, "gate", "reset_b", "middle", x=x, y=ys + 1 - SWITCH_W)
+sy, poly_x = ys + 1 - SWITCH_W, x + 0.33
+trim = kit.box(x - 0.01, sy - 0.05, poly_x - 0.01, sgate.track("gate").bottom - 0.01)
+for name in ("diff", "licon", "li", "mcon", "met1"):
+    for shape in list(cell.shapes(kit.layer(cell, name)).each_overlapping(trim.to_itype(layout.dbu))):
+        cell.shapes(kit.layer(cell, name)).erase(shape)
+for name in ("via1",):
+    column = kit.box(x - 0.01, sy, poly_x - 0.01, sgate.track("gate").top)
     for shape in list(cell.shapes(kit.layer(cell, name)).each_overlapping(column.to_itype(layout.dbu))):
         cell.shapes(kit.layer(cell, name)).erase(shape)
-kit.rect(cell, "diff", kit.box(x, ys, x + SETBACK, ys + 1))
-kit.rect(cell, "psdm", kit.box(x - kit.IMPLANT, ys - kit.IMPLANT, x + SETBACK, ys + 1 + kit.IMPLANT))
+kit.rect(cell, "diff", kit.box(poly_x - DRAIN, sy, x + 0.33 + 0.15 + 0.33, sy + SWITCH_W))
+contact_x = poly_x - 0.055 - 0.085
+strap = kit.contact_column(cell, contact_x, sy, sy + SWITCH_W)
 track = sgate.track("gate")
-strap = kit.contact_column(cell, x + 0.165, ys, ys + 1)
 kit.rect(cell, "met1", kit.box(strap.left, strap.bottom, strap.right, track.top))
-kit.via_stack(cell, x + 0.165, track.center().y, "met1", "met2")
-sgate.tracks["gate"] = [kit.rect(cell, "met2", kit.box(x, track.bottom, x + 0.33, track.top))]
-sgate.box = sgate.box + kit.box(x - kit.IMPLANT, ys, x, ys + 1)
+kit.via_stack(cell, contact_x, track.center().y, "met1", "met2")
+
+# reset_b drops from the narrow device's gate track to the others' level
+low = sgate.track("reset_b")
+reset_y = low.center().y - (1 - SWITCH_W)
+kit.rect(cell, "met2", kit.box(low.left, reset_y - 0.2, low.right, low.top))
+sgate.box = sgate.box + kit.box(low.left, reset_y - 0.2, low.right, low.top)
 sgate_well = kit.well(cell, sgate.box)
 kit.tie(cell, pmos.track("park"), sgate_well, sides=("left",))
 extend(pmos.track("gate"), sgate.track("gate").left)
@@ -179,13 +200,13 @@ kit.rect(cell, "met2", kit.box(clamp.track("middle").left, clamp.track("middle")
 # RIGHT-HAND VERTICALS
 x_diff = max(units[(4, 1)].capm.right + 1.6, sdiff_well.outer.right + kit.WELL + 0.6)
 x_reset = x_diff + 1.0
-for track in (pmos.track("diff"), nmos.track("diff"), sdiff.track("diff")):
+for track in (pmos.track("diff"), cascode.track("diff"), sdiff.track("diff")):
     extend(track, x_diff)
     kit.via_stack(cell, x_diff, track.center().y, "met2", "met3")
 kit.via_stack(cell, x_diff, diff_y, "met2", "met3")
-wire("met3", x_diff, nmos.track("diff").center().y, x_diff, diff_y, 0.5)
-reset_bar = sgate.track("reset_b")
-kit.rect(cell, "met2", kit.box(reset_bar.left, reset_bar.bottom, x_reset + 0.2, reset_bar.top))
+wire("met3", x_diff, cascode.track("diff").center().y, x_diff, diff_y, 0.5)
+reset_bar = kit.box(sgate.track("reset_b").left, reset_y - 0.2, x_reset + 0.2, reset_y + 0.2)
+kit.rect(cell, "met2", reset_bar)
 
 # INVERTERS AND RANGE SWITCHES
 y_inverter, y_switch = 1.0, diff_y - 1.7

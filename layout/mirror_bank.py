@@ -7,10 +7,11 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 # SIZES (finger width, length)
 UNIT = (7, 12.5)          # half of a 14/12.5 unit
 UPPER = (14.67, 4)        # sixth of an 88/4 stack device
-LOWER = (11, 4)           # eighth of an 88/4 stack device
+LOWER = (11, 4)           # quarter of a 44/4 stack device
 REPLICA = (4, 8)          # sixth of XMrdiff and XMrp1
 OFFSET = (10, 10)
 SINK = (8, 8)             # quarter of XMrsink, XMnbn, a leak unit
+CASCODE = (8, 2)          # quarter of XMrcas
 THRESHOLD = (2, 4)
 REFRACTORY = (4, 2)
 SWITCH = (0.42, 0.15)
@@ -56,10 +57,15 @@ floor = 0.0
 switch = single("nfet", SWITCH, 1, "offset", "range", "wide1", 0.0, floor, reach=1.6)
 sink = place("nfet", SINK, "dRRNRRdLLLLLLLLd", {
     "d": ("vss", "vss", "vss"),
-    "R": ("rdiff", "nbias", "vss"),
+    "R": ("rsink", "nbias", "vss"),
     "N": ("nbias", "nbias", "vss"),
     "L": ("leak", "leak", "vss"),
 }, switch.box.right + 1.0, floor)
+
+# NMOS: REPLICA CASCODE UNDER THE SINKS
+cascode_fingers = {"A": ("rdiff", "rdiff", "rsink")}
+height = depth(kit.orient("AAAA", cascode_fingers)) + CASCODE[0] + 0.5 + 2 * (TRACK + 0.3) - 0.3
+rcas = place("nfet", CASCODE, "AAAA", cascode_fingers, sink.box.left + 10.0, sink.box.bottom - GAP - height)
 
 # NMOS: OFFSET UNITS
 # The wide chain splits three and three about the diodes, XMroff and XMoff.
@@ -74,8 +80,9 @@ units = place("nfet", OFFSET, "d123ARORA456d", {
     **chain,
 }, 0.0, floor)
 
-nmos_ring = kit.tap_ring(cell, kit.even(units.box + sink.box + switch.box), "p")
+nmos_ring = kit.tap_ring(cell, kit.even(units.box + sink.box + switch.box + rcas.box), "p")
 strip(nmos_ring, sink, units, "p")
+strip(nmos_ring, rcas, sink, "p")
 kit.tie(cell, units.track("vss"), nmos_ring)
 
 # LOWER STACK DEVICES, EACH IN A WELL ON ITS SOURCE
@@ -85,7 +92,7 @@ lower = {}
 for name, drain, gate, source in [("stack", "offset", "offset", "stack"),
                                   ("rstack", "roffset", "roffset", "rstack"),
                                   ("rvin", "vss", "roffset", "rvin")]:
-    row = place("pfet", LOWER, "dAAAAAAAAd", {
+    row = place("pfet", LOWER, "dAAAAd", {
         "d": (source, source, source),
         "A": (drain, gate, source),
     }, left + kit.TAP + 0.5, floor)
@@ -201,7 +208,8 @@ link(tracks("roffset", units, rstack_row), rstack_row.box.center().x + 6)
 link(tracks("roffset", units, rvin_row), rvin_row.box.center().x - 6)
 link(tracks("vss", units, rvin_row), rvin_row.box.center().x + 6)
 link(tracks("rvin", upper, replica, rvin_row), rvin_row.box.center().x)
-link(tracks("rdiff", replica, sink), sink.box.center().x - 10)
+link(tracks("rdiff", replica, rcas), rcas.box.center().x)
+link(tracks("rsink", rcas, sink), rcas.box.center().x + 3)
 link(tracks("vss", units, sink), sink.box.center().x)
 leak_x = link(tracks("leak", sink, upper), sink.box.center().x + 20)
 reach = refractory.box.right

@@ -76,11 +76,16 @@ def test_fine_too_few_spikes(tmp_path, capsys):
 WIDE_RATES = {2: 20, 4: 30, 6: 40, 8: 48, 10: 56, 12: 64, 14: 67, 16: 75, 18: 82, 20: 90}
 
 
+def steady(hz, first=0.01, last=0.295):
+    """A train with an irregular first interval that runs on to the window's end."""
+    return train(first, hz, count=int((last - first) * hz - 1.5) + 2)
+
+
 def test_wide(tmp_path, capsys):
     bench = Transient(step=1e-3)
     bench.segment("wide", [(0.0, 0.3)], spikes=[0.2])
     for level, hz in WIDE_RATES.items():
-        bench.segment("wide", [(float(level), 0.3)], spikes=train(0.01, hz))
+        bench.segment("wide", [(float(level), 0.3)], spikes=steady(hz))
     # 10 nA more for every newton, so another level's window would read 0.504 uW
     bench.write(tmp_path / "wide.raw", {"ivdd": lambda t: 1e-7 + 1e-8 * bench.logic("force", t)})
 
@@ -91,9 +96,56 @@ def test_wide(tmp_path, capsys):
     assert figures["since_release_0n_ms"] == pytest.approx(301.0, rel=1e-6)
     for level, hz in WIDE_RATES.items():
         assert figures[f"rate_{level}n_hz"] == pytest.approx(hz, rel=1e-6)
-        assert figures[f"since_release_{level}n_ms"] == pytest.approx(1e3 * (0.01 + 5.5 / hz))
+        assert figures[f"since_release_{level}n_ms"] == pytest.approx(1e3 * steady(hz)[-1])
+        assert figures[f"settle_{level}n_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["settle_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["step_min_hz"] == pytest.approx(3.0, rel=1e-6)
     assert figures["step_min_at_n"] == 12
+
+
+def drifting(hz, late_hz):
+    """Steady at hz up to 181 ms after release, then at late_hz: the last two
+    fifths of a window from 1 ms to 301 ms against the two fifths before."""
+    spikes = [t for t in steady(hz) if t < 0.181]
+    while spikes[-1] + 1 / late_hz < 0.299:
+        spikes.append(spikes[-1] + 1 / late_hz)
+    return spikes
+
+
+def wide_drift_run(path, drifts):
+    bench = Transient(step=1e-3)
+    bench.segment("wide", [(0.0, 0.3)])
+    for level, hz in WIDE_RATES.items():
+        late = drifts.get(level, hz)
+        bench.segment("wide", [(float(level), 0.3)], spikes=drifting(hz, late))
+    bench.write(path, {"ivdd": lambda t: np.full_like(t, 1e-7)})
+
+
+def test_wide_settle_worst_at_10n_and_above(tmp_path, capsys):
+    # 8 N drifts most but is printed only; the worst held level is 10 or 16 N
+    for drifts, worst in (({8: 50.0, 10: 57.0, 16: 75.75}, 10), ({8: 50.0, 10: 56.56, 16: 78.0}, 16)):
+        wide_drift_run(tmp_path / "wide.raw", drifts)
+        code, figures, err = run("wide", tmp_path / "wide.raw", capsys)
+        assert code == 0, err
+        late = drifts[worst]
+        expected = 100 * (late - WIDE_RATES[worst]) / late
+        assert figures[f"settle_{worst}n_pct"] == pytest.approx(expected, rel=1e-3)
+        assert figures["settle_8n_pct"] == pytest.approx(100 * 2 / 50, rel=1e-3)
+        assert figures["settle_error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_wide_settle_too_few_spikes(tmp_path, capsys):
+    bench = Transient(step=1e-3)
+    bench.segment("wide", [(0.0, 0.3)])
+    for level, hz in WIDE_RATES.items():
+        spikes = steady(hz) if level != 12 else train(0.01, hz)
+        bench.segment("wide", [(float(level), 0.3)], spikes=spikes)
+    bench.write(tmp_path / "wide.raw", {"ivdd": lambda t: np.full_like(t, 1e-7)})
+    code, figures, err = run("wide", tmp_path / "wide.raw", capsys)
+    assert code == 1
+    assert "settle_12n_pct" not in figures and "settle_error_pct" not in figures
+    assert "settle_12n_pct: no figure: 12 N window: 0 spikes" in err
+    assert "settle_error_pct: no figure" in err
 
 
 def test_wide_level_missing(tmp_path, capsys):

@@ -1,4 +1,4 @@
-model channel: whole channel at 5 N in the fine range, from its own park
+model channel: whole channel at one force in one range, from its own park
 .include $ROOT/benches/taxel.spice
 .include $ROOT/benches/fixture.spice
 
@@ -6,8 +6,8 @@ model channel: whole channel at 5 N in the fine range, from its own park
 Vdd vdd 0 {vdd}
 Iref iref 0 5n
 Vreset reset_drive 0 pwl(0 {vdd} {park} {vdd} {park + edge} 0)
-Vrange range_drive 0 0
-Vforce force 0 pwl(0 0 {park + 0.1m} 0 {park + 0.1m + ramp} 5)
+Vrange range_drive 0 {wide * vdd}
+Vforce force 0 pwl(0 0 {park + 0.1m} 0 {park + 0.1m + ramp} {level})
 Xbench vdd 0 iref force reset_drive range_drive spike fixture
 
 .control
