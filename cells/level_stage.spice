@@ -19,12 +19,12 @@ XMp2 tail offset vin vin sky130_fd_pr__pfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=8
 XMbound tail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * CURRENT FLOOR
-* At the top of wide Mp1 falls below a picoampere, and vin, with some
-* 1.5 pF on it, would then settle over a tenth of a second. About 10 pA
-* from vdd sets the lowest current that vin sees, near 10 ms of settling at
-* ff_hot, and leaves I_exc at rest and in fine within a few per cent. The
-* floor caps I_exc near 60 nA at ff_hot, where the neuron is already held
-* by its refractory period.
+* At the top of wide Mp1 falls below a picoampere, and vin, with some 1 pF
+* on it, would then settle over a tenth of a second. Some 6 pA from vdd sets
+* the lowest current that vin sees, a time constant near 7 ms at ff_hot, and
+* moves I_exc at 5 N in fine by under 5 %. It caps I_exc near 90 nA at
+* ff_hot, where the neuron is already held by its refractory period, so a
+* larger floor would settle faster but flatten the top wide steps there.
 * 0.17 nA from a narrow nbias sink
 XMfloorn fgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * four diode units against one output 10 times longer, for 6 pA at ff_hot

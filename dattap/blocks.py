@@ -33,7 +33,7 @@ FINE_CHECK = (1.0, 2.0, 3.0, 4.0, 5.0)
 WIDE_CHECK = (2.0, 4.0, 8.0, 14.0, 20.0)
 PARALLEL = 4
 # Above this the DC sweep's I_1 is below a picoampere and vin has almost no
-# pull. The level stage's floor holds I_exc near 60 nA at ff_hot.
+# pull. The level stage's floor holds I_exc under 0.1 uA at ff_hot.
 CEILING = 1e-6  # A
 # The wide bench's window at 20 N, whose last two fifths are settled within 1 %
 TOP_WINDOW = 40e-3  # s

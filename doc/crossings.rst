@@ -37,8 +37,9 @@ transistors. The corners are in ``benches/crossings.toml`` and
      - 27
      - res and cap high
 
-What the benches read, from one run of ``make crossings`` on the working tree
-of the commit that added this table:
+What the benches read, from one run of ``make crossings`` on the working
+tree of commit 18969d7, whose uncommitted changes touched comments and
+documents only:
 
 .. list-table::
    :header-rows: 1
@@ -51,60 +52,62 @@ of the commit that added this table:
      - ff_passives_high
    * - corner (level stage, transconductor, mirror bank)
      - parked gate, the drive (V)
-     - 0.662
-     - 0.828
-     - 0.897
-     - 0.918
+     - 0.665
+     - 0.830
+     - 0.900
+     - 0.921
    * -
      - e-folds of I_exc, 0.5 to 5 N
-     - 2.79
-     - 2.93
-     - 3.87
-     - 3.12
+     - 3.13
+     - 3.19
+     - 4.28
+     - 3.45
    * -
      - idle ratio, fine and wide
-     - 0.42, 0.63
+     - 0.41, 0.62
      - 0.48, 0.68
-     - 0.44, 0.64
-     - 0.44, 0.64
+     - 0.42, 0.62
+     - 0.42, 0.62
    * -
      - offset sink headroom (V)
-     - 0.145
-     - 0.496
-     - 0.443
-     - 0.483
+     - 0.121
+     - 0.469
+     - 0.418
+     - 0.458
    * - loop (input stage)
      - phase margin, worst range (deg)
-     - 84.4
-     - 83.9
-     - 85.8
-     - 82.6
+     - 80.3
+     - 80.2
+     - 81.4
+     - 79.0
    * - neuron_step (neuron)
      - step error (%)
-     - 3.75
-     - 0.15
+     - 3.77
+     - 0.17
      - 0.18
-     - 0.14
+     - 0.15
    * - function (whole channel)
      - rate at 5 N in fine (Hz)
-     - 359
-     - 833
-     - 1280
-     - 657
+     - 420
+     - 956
+     - 1518
+     - 764
    * -
      - park return, fine and wide (N)
-     - 3.4e-5, 4.9e-5
-     - 4.4e-5, 8.6e-5
-     - 4.1e-5, 6.1e-5
-     - 4.1e-5, 6.1e-5
+     - 3.2e-5, 4.7e-5
+     - 3.9e-5, 7.8e-5
+     - 3.7e-5, 5.5e-5
+     - 3.6e-5, 5.3e-5
 
 At ff_low_hot we also ran the fine and wide benches, since leakage is worst
-hot and the drive is lowest at the low supply. Fine reads 182 Hz/N and wide's
-least step is 109.5 Hz (0 to 2 N), with the 2 N level read 394 ms after its
-release.
+hot and the drive is lowest at the low supply. Fine reads 210 Hz/N, wide's
+least step is 115.7 Hz (0 to 2 N), and the wide windows from 10 N up settle
+within 0.19 %.
 
 Every block works at every crossing. The one miss is the neuron's step error
-at ss_low_cold (3.75 % against 1 %), the same early firing at a long step
-that the row step_error shows at ss_cold, and it is listed with that row in
-``signoff/pending``. The offset sink's headroom is least (0.145 V) wherever
-the supply is 1.62 V and the process slow, which ss_cold already covers.
+at ss_low_cold (3.77 % against 1 %), the same early firing at a long step
+that the schematic shows at ss_cold; on the extraction the row step_error is
+met at every corner (0.16, 0.12 and 0.14 % in the CI run of commit 18969d7).
+The offset sink's headroom is least (0.121 V) wherever the supply is 1.62 V
+and the process slow, which ss_cold already covers; halving the lower stack
+device together with Mp2 took some 25 mV of it.

@@ -7,9 +7,8 @@ for the architecture, was fixed in it, and has the test or run named beside
 it. A second reading added S1 to S3, and a third, of the first circuit and
 the changed architecture, added R10 to R16. A fourth, of the drawn and
 extracted channel, added R17 to R22, and a fifth, of the plan as changed for
-them, added R26. R17, R19, R20 and R26 are open. Their fixes belong to the
-work on the gate's leakage, the top of the wide range and the zero over
-supply and temperature, and their status says what has been run so far.
+them, added R26. R17 is open. Its fix belongs to the work on the zero over
+supply and temperature, and its status says what has been run so far.
 
 The status column says what was run and what it read. "Schematic run" is
 ``signoff sim`` of the named bench at tt, ss_cold and ff_hot on the
@@ -87,7 +86,16 @@ drawn channel in CI.
        bench of commit bfd0795, schematic, ff_hot): reltol 1e-4 reads 0.2293
        N at 20 N, 0.04737 N at 5 N and 1.15e-4 N at 0 N, and reltol 1e-6
        reads 0.2294 N, 0.04737 N and 9.6e-5 N. The doubled junction reads
-       0.553 N, 0.113 N and 2.5e-4 N, 2.4 times the drift at 20 N.
+       0.553 N, 0.113 N and 2.5e-4 N, 2.4 times the drift at 20 N. The hold
+       bench now runs the input stage with its mirror bank, level stage and
+       transconductor and no neuron, and adds a 2 s hold at 3 N in fine.
+       Review runs on the circuits of commit 18969d7 (schematic, ff_hot,
+       at 20 N wide, 5 N fine, 0 N and the 2 s hold): reltol 1e-4 reads
+       0.04720, 0.009404, 1.48e-4 and 0.1089 N, 1e-5 reads 0.04714, 0.009424,
+       1.48e-4 and 0.1089 N, and 1e-6 reads 0.04713, 0.009424, 1.48e-4 and
+       0.1089 N. The gate-side junction's area and perimeter doubled (its
+       sidewall away from the gate 2.4 times) read 0.1150, 0.02288, 3.70e-4
+       and 0.2586 N, 2.4 to 2.5 times.
    * - R5
      - The reset switch junction leaks 60 to 90 fA at ff_hot, so a staircase
        from one reset reads the low levels near zero.
@@ -244,25 +252,51 @@ drawn channel in CI.
        ff_hot, against a budget of 10 fA, and a 3 N grip in fine held 2 s
        at ff_hot loses 0.5 N.
      - moderate
-     - Open. Least drain on the gate-side switch device, ``reset_b`` kept
-       clear by routing, and the loop gain that sets gate less park raised if
-       still high
-     - hold at ff_hot: 5 N in fine at most 0.04 N and 20 N in wide at most
-       0.09 N; a 3 N grip in fine held 2 s at ff_hot loses at most 0.2 N
-     - CI run of commit 1534118: 0.045 N at 5 N in fine and 0.224 N at 20 N
-       in wide at ff_hot, both above the bounds of this row. The 2 s grip
-       bench is not built.
+     - The gate-side switch device cut to 0.42 um with the least contacted
+       drain (0.11 um2 against 0.83 um2), ``reset_b`` routed on the far side
+       of the device from the gate net, and a cascode on the input stage's sink
+       and its twin's, gate on ``park``, which roughly doubles the stage's gain
+       and halves the gate's offset from ``park``. The leak replica's sink
+       has the same cascode.
+     - project rows leak_5n_fine (at most 0.04 N) and leak_20n_wide (at most
+       0.09 N) from the hold bench at ff_hot, and hold_2s, a 3 N grip in fine
+       held 2 s, at most 0.2 N at every corner; the current of every device
+       path into the gate printed
+     - CI run of commit 18969d7, ff_hot: 0.0089 N at 5 N in fine and 0.044
+       N at 20 N in wide over 100 ms, 0.103 N over the 2 s grip (tt 9.5e-4
+       N, ss_cold 4.5e-6 N). The gate sits 1.41 mV and 3.08 mV below
+       ``park`` at 5 N and 20 N (5.76 mV at 20 N before the cascode). Of the
+       grip's 1.31 fA, read from the charge, the switch's junction on the
+       gate carries 1.29 fA, its channel 1.8e-4 fA and its band-to-band
+       current 5e-13 fA; the kit's models give the input device no gate
+       current. The same bench on a copy of commit b08e7a1 reads 0.504 N
+       over the grip, 6.38 fA, of which the junction carries 5.82 fA. The
+       whole channel on the same levels, spikes and all (review run
+       review-hold_channel on the circuits and layout of commit 18969d7)
+       reads 0.0090, 0.044 and 0.104 N from means of ``diff`` over 1 ms,
+       within 0.3 % of the bench, and 0.0094, 0.045 and 0.103 N from single
+       points, which each spike's kick on ``diff`` moves. Without the contact's
+       setback the extraction holds 0.040 fF from ``reset_b`` to the gate net
+       (0.012 fF before), the same 0.08 fC at every release.
    * - R20
      - The top of wide is not settled in its window. Below a picoampere in
        Mp1, ``vin`` settles with a time constant near 0.1 s, so the rates at
        14 to 20 N at ff_hot still climb at the end of their 25 ms windows and
        the least wide step reads the window, not the curve.
      - serious
-     - Open. The level stage kept fast at its lowest current, and every rate
-       window judged settled
-     - wide at every corner printing settle_error_pct per level; model
-       agreement at 20 N in wide
-     - Not built; the wide bench prints no settling figure yet.
+     - A floor of some 6 pA into ``vin`` (4 pA at tt) from a nbias sink and a
+       PMOS mirror, which sets the level stage's lowest current, and Mp2 and
+       its stack twins halved to 44/4 um, which takes some 0.4 pF off ``vin``.
+       The wide bench's windows from 14 N up are 40 ms long above 1.7 V.
+     - project row wide_settle, the worst settling of the wide windows at 10
+       N and above, at most 1 %; project row model_agreement_wide, the model
+       against the channel at 20 N in wide, at most 10 %
+     - CI run of commit 18969d7: wide_settle 0.14, 0.0087 and 0.51 % at tt,
+       ss_cold and ff_hot; model_agreement_wide 0.57, 1.93 and 0.024 %. The
+       floor caps I_exc near 90 nA at ff_hot, where the rate rides on the
+       refractory period, so the top step fell to 4.80 Hz there (wide_steps,
+       at least 3 Hz); three floors were tried, recorded in the failure
+       notes.
    * - R21
      - CI fails on a new machine. signoff runs under the interpreter of
        ``PYTHON_EXE``, which there has no klayout module, and ``make`` on a
@@ -302,9 +336,11 @@ drawn channel in CI.
        two fifths of a window sit 0.1 s apart and the gate's leakage alone
        moves the rate by a few per cent.
      - moderate
-     - Open. The rule held at 10 N and above in wide, and printed below
+     - The rule held at 10 N and above in wide, and printed below
      - wide at every corner
-     - Not built, as R20.
+     - CI run of commit 18969d7: the windows from 2 to 8 N settle within
+       0.0035, 0.0064 and 0.077 % at tt, ss_cold and ff_hot, printed and not
+       held.
    * - S1
      - A four-cycle park is too short at ss_cold. After a range change
        ``diff`` is still some 7.5 N off its park point after four cycles,

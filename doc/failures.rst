@@ -591,3 +591,170 @@ Fix
    free only where that lowers the cost. On the same runs the fit then
    holds 2.9, 3.3 and 3.6 % at ss_cold, tt and ff_hot. The runs at ss_cold
    are a test case.
+
+Gate leakage above its budget with the least drain alone
+--------------------------------------------------------
+
+Symptom
+   With the gate-side switch device cut to 0.42 um and its drain on the gate
+   to the 0.27 um that a contact allows, the hold bench at ff_hot read
+   0.0175 N at 5 N in fine and 0.0806 N at 20 N in wide over 100 ms
+   (``signoff sim`` on the extraction), inside the rows' 0.04 and 0.09 N
+   but the second by a tenth only. The junction's current fell from 23.3 to
+   8.4 fA at 20 N, a factor of 2.8 where its area fell by 7.
+
+Cause
+   The current is the switch's junction on the gate, reverse biased by the
+   gate's offset from ``park``, which is ``diff``'s rise over the input
+   stage's gain: 5.76 mV at 20 N in wide at ff_hot, for a gain of 89 (a
+   hand run of the hold deck with each device's currents saved). The
+   junction's current fell with its perimeter and width, by 2.7 and 2.4,
+   and not with its area.
+
+Fix
+   A cascode on the input stage's sink and on its twin's, gate on ``park``,
+   32/2 um each, takes the sink's output conductance out of the gain (gm 408
+   nS against 4.8 nS of output conductance, 2.2 nS of it the sink's). The
+   offset fell to 3.08 mV and the drift to 0.0091 and 0.049 N at 5 N and 20 N
+   (``signoff sim``, extraction).
+
+Leak replica off the cascoded input stage
+-----------------------------------------
+
+Symptom
+   With the sink's cascode in the input stage alone, the corner bench read a
+   fine idle ratio of 0.424 at ff_hot against 0.40 before, and I_exc at rest
+   7 % up (``signoff sim``, extraction).
+
+Cause
+   The cascode leaves the sink some 0.35 V less drain voltage, so it passes
+   a little less, the balance point rises 2.3 mV and Mp1, the input device's
+   twin, carries 6 % less. The leak replica in the mirror bank still had an
+   uncascoded sink, so the leak no longer tracked I_exc.
+
+Fix
+   The replica's sink has the same cascode, gate on its own diode node. The
+   idle ratios read 0.38, 0.35 and 0.40 in fine and 0.56, 0.52 and 0.58 in
+   wide again at tt, ss_cold and ff_hot.
+
+Top wide steps flattened by the level stage's floor
+---------------------------------------------------
+
+Symptom
+   A current floor into ``vin`` keeps the level stage fast at the top of
+   wide, but it also caps I_exc, and at ff_hot, where the top steps ride on
+   the refractory period, the 18 to 20 N step shrank towards the row's 3 Hz.
+
+Cause
+   At 20 N in wide at ff_hot Mp1 carries 0.13 pA, so ``vin``, with some
+   1.3 pF on it, would settle over about a second. Its time constant is that
+   capacitance times n U_T over Mp1's current and the floor's, while the top
+   step grows as the floor shrinks, since beyond the floor I_exc follows
+   Mp1's current only as a fraction of the floor. A floor fast enough for a
+   window of some tens of milliseconds leaves the top steps a few hertz.
+
+Attempts
+   1. A 9.8 pA floor (0.17 nA from nbias into four 1/2 um diode units,
+      mirrored by a 1/12 um device), Mp2 at 88/4 um: least step 3.03 Hz
+      and settling 1.10 % with the 25 ms windows, 3.24 Hz and 0.41 % with
+      40 ms windows from 14 N (``signoff sim``, extraction).
+   2. Mp2 and its twins halved to 44/4 um, the least area of the matching
+      budget, which takes 0.4 pF off ``vin``, and a 7.4 pA floor (output
+      1/16 um): 4.02 Hz and 0.30 %.
+   3. A 5.9 pA floor (output 1/20 um, the longest in the kit's bins;
+      1/24 um has no model): 4.88 Hz and 0.51 %, and 4.80 Hz and 0.51 % in
+      the CI run of commit 18969d7.
+
+Fix
+   The third attempt. Halving Mp2 moves it, at I1 near 20 nA, further into
+   moderate inversion, so its V_SG rises 34 mV against its twin's 27 mV at
+   I_off, and I_exc at rest fell 15 % (fine idle ratios 0.36, 0.33 and 0.39
+   on the extraction).
+
+Level stage's floor shorted to vin at the top
+---------------------------------------------
+
+Symptom
+   LVS of the assembled channel matched every leaf but not ``dattap``: the
+   level stage's ``vin`` merged with the floor's diode node and the
+   neuron's sensing node.
+
+Cause
+   The top cell runs ``vin`` out of the level stage's right edge on met2 at
+   the height of Mp1's ``vin`` track, and the floor's diodes, placed right of
+   Mp1 with their tops in line, had their ``fgate`` track at that height.
+
+Fix
+   The diodes sit one track lower, which puts their ``vdd`` on Mp1's and
+   leaves ``vin``'s height free out to the cell's edge.
+
+Sink fingers too far from a tap
+-------------------------------
+
+Symptom
+   Magic's DRC flagged LU.2 (N-diff more than 15 um from a P-tap) on the
+   middle fingers of the input stage's sink row once the cascode row was
+   drawn under it inside the same tap ring.
+
+Cause
+   The ring's lower side moved down below the cascodes, 20 um from the sink
+   row's middle.
+
+Fix
+   A p-tap strip runs across the ring between the two rows.
+
+Pinned packages installed over the machine's own
+------------------------------------------------
+
+Symptom
+   ``make`` installed klayout 0.30.8 into ``PYTHON_EXE`` and ``python3``
+   unconditionally, over the 0.30.12 that the machine carries.
+
+Cause
+   The packages target pinned every module and installed them all.
+
+Fix
+   The target installs the pinned version of a module only where importing
+   it fails, and leaves a module the machine already has as it is.
+
+Neuron fired once out of the operating point
+--------------------------------------------
+
+Symptom
+   After the level stage's floor went in, the fine bench's 0.5 N window held
+   one spike at ss_cold and ff_hot, 9.6 and 4.0 ms after release, on the
+   extraction only, and the bench read 20 Hz there by (n + 1) / window.
+
+Cause
+   The operating point left the membrane at 0.184 V (ff_hot), a DC balance
+   halfway through a reset that the spike's kick capacitor breaks only in a
+   transient, where the earlier netlist's operating point had found the rest
+   at 0.014 V. From there the neuron fires once and then rests at 0.029 V.
+
+Fix
+   The fixture gives the solver a nodeset of 0 V on the membrane, under both
+   its extracted and its schematic name. The operating point then finds the
+   rest, and the window holds no spike at any corner.
+
+CI over its CPU time
+--------------------
+
+Symptom
+   ``make check`` with the new rows took 2.03 hours of CPU time on 8 cores
+   (19.8 minutes of wall time), over the 2 hours that CI allows.
+
+Cause
+   The wide windows from 14 N up grew from 25 to 40 ms, the model bench runs
+   the channel at 20 N in wide, and the hold bench's whole-channel 20 N run
+   spent some 390 s of its 720 s on spikes that the drift does not need.
+   The corner bench's DC sweep solved the whole channel at each 0.5 mV step,
+   with gmin stepping at tt.
+
+Fix
+   The hold bench runs the input stage and its neighbours without the
+   neuron, which the whole channel's means of ``diff`` match within 0.3 %
+   (review-hold_channel). Below 10 N, and from 12 N up at 1.62 V, the wide
+   windows follow the rates of their supply, the fine bench's windows are
+   100 and 35 ms, the whole channel's fine hold 35 ms, and the corner sweep
+   steps 2 mV. The CI run of commit 18969d7 took 1.70 hours of CPU time and
+   18.4 minutes of wall time.

@@ -1,11 +1,15 @@
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dattap import blocks, model
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from synthetic import Transient  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -71,3 +75,36 @@ def test_exc_table_is_exact_on_an_exponential():
     assert error < 1e-9
     assert shifts[0] == pytest.approx(-0.02, abs=1e-9)
     assert np.interp(0.1, shifts, logs) == pytest.approx(math.log(2e-11) + 2.0)
+
+
+# CHANNEL RUNS
+
+def channel_run(folder, hz_early, hz_late):
+    """A channel run at 20 N in wide whose rate changes 16 ms into its 40 ms window."""
+    bench = Transient(step=2e-4)
+    spikes, t = [], 0.002
+    while t < 0.001 + 0.016:
+        spikes.append(t)
+        t += 1 / hz_early
+    while t < 0.0405:
+        spikes.append(t)
+        t += 1 / hz_late
+    bench.segment("wide", [(20.0, 0.04)], spikes=spikes, close=False)
+    bench.write(Path(folder) / "channel_wide_20n.raw")
+
+
+def test_channel_rate_settled_reads_the_last_two_fifths(tmp_path):
+    channel_run(tmp_path, 1000.0, 2000.0)
+    late = blocks.channel_rate(tmp_path, 20.0, "wide", settled=True)
+    whole = blocks.channel_rate(tmp_path, 20.0, "wide")
+    assert late == pytest.approx(2000.0, rel=1e-6)
+    assert 1000.0 < whole < 2000.0
+
+
+def test_channel_rate_needs_its_run_and_window(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.channel_rate(tmp_path, 20.0, "wide")
+    channel_run(tmp_path, 1000.0, 2000.0)
+    (tmp_path / "channel_wide_20n.raw").rename(tmp_path / "channel_fine_5n.raw")
+    with pytest.raises(LookupError):
+        blocks.channel_rate(tmp_path, 5.0, "fine")

@@ -79,6 +79,12 @@ channel gives no spike, while a sink from `nbias` bounds the level stage's
 current at about 2.4 times its rest value, so the supply stays near its idle
 power. A refresh with the taxel unloaded restores the zero.
 
+At the top of wide the opposite holds: Mp1 would carry under a picoampere
+and `vin` would take a tenth of a second and more to follow. A floor of some
+6 pA into `vin` keeps the level stage fast there, and it caps I_exc near
+90 nA at ff_hot, where the neuron's rate already rides on its refractory
+period.
+
 ## Key parameters
 
 | Parameter | Value |
@@ -89,56 +95,68 @@ power. A refresh with the taxel unloaded restores the zero.
 | Feedback unit | cap_mim_m3_1, 11.35 x 11.35 um, about 0.26 pF |
 | Reference current | 5 nA |
 | Level stage bound | about 2.4 times its 20 nA rest current |
-| Channel area | 41,816 um2 (238.17 x 175.57 um) |
-| Power at 5 N, tt | 0.216 uW |
+| Level stage floor | about 6 pA into `vin` at ff_hot, 4 pA at tt |
+| Gate leakage at 20 N in wide, ff_hot | 0.044 N in 100 ms |
+| Channel area | 44,418 um2 (237.57 x 186.97 um) |
+| Power at 5 N, tt | 0.209 uW |
+
+The floor, leakage, area and power figures come from the CI run of commit
+18969d7, whose results follow.
 
 ## Results
 
 Every row of the specification with its limit and its figure at each corner.
-Every transistor figure comes from the extraction of the drawn and assembled
-channel (`dattap` with its five leaves, capacitance only), in the
-`signoff run` that `.ci/run` made on a clean clone of commit 1534118. The
-netlist column is the one that `spec/values.csv` names for the figure, and
-"configured" is the configuration's, which here is the extraction. Power and
-matching are specified at tt alone, holding and the quiet rows at ff_hot
-alone. The model row compares the model's rate at 5 N with the channel's,
-both from the model bench, and the sequencer's rows come from Icarus and the
-stock OpenROAD flow.
+Every transistor figure comes from an extraction of the drawn channel
+(capacitance only), in the `signoff run` that `.ci/run` made on a clean
+clone of commit 18969d7. The rows read on the whole channel use the
+extraction of the assembled `dattap` with its five leaves; the hold bench
+uses those of the input stage, level stage, transconductor and mirror bank,
+since the charge at `diff` needs no neuron. The netlist column is the one
+that `spec/values.csv` names for the figure, and "configured" is the
+configuration's, which here is the extraction. Power and matching are
+specified at tt alone, holding and the quiet rows at ff_hot alone. The model
+row compares the model's rate at 5 N with the channel's, both from the model
+bench, and the sequencer's rows come from Icarus and the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |:--|:--|--:|--:|--:|:--|
-| fine_slope (Hz/N) | >= 15 | 153 | 39.0 | 442 | configured |
+| fine_slope (Hz/N) | >= 15 | 179 | 43.2 | 483 | configured |
 | fine_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | configured |
 | wide_idle (spikes in 1 s) | <= 1 | 0 | 0 | 0 | configured |
-| wide_steps (Hz) | >= 3 | 62.6 | 16.0 | 6.41 | configured |
-| function_typical (Hz) | >= 67.5 | 693 |  |  | configured |
-| function (Hz) | >= 67.5 | 693 | 182 | 1993 | configured |
-| holding (N) | <= 1 |  |  | 0.224 | configured |
-| wake_settle (ms) | <= 5 | 1.10 | 1.06 | 1.41 | configured |
-| wake_isi (%) | <= 10 | 0.0265 | 0.00363 | 2.97 | configured |
-| wake_isi_time (ms) | <= 60 | 4.78 | 16.8 | 2.08 | configured |
-| power (uW) | <= 0.6 | 0.216 |  |  | configured |
-| matching (sigma/mean) | <= 0.08 | 0.0395 |  |  | configured |
-| stability (deg) | >= 60 | 82.0 | 80.6 | 83.4 | configured |
-| model_agreement (%) | <= 10 | 0.164 | 1.86 | 1.57 | configured |
+| wide_steps (Hz) | >= 3 | 55.9 | 15.6 | 4.80 | configured |
+| function_typical (Hz) | >= 67.5 | 814 |  |  | configured |
+| function (Hz) | >= 67.5 | 814 | 204 | 2181 | configured |
+| holding (N) | <= 1 |  |  | 0.0441 | configured |
+| wake_settle (ms) | <= 5 | 1.07 | 1.04 | 1.28 | configured |
+| wake_isi (%) | <= 10 | 0.0088 | 0.0022 | 0.380 | configured |
+| wake_isi_time (ms) | <= 60 | 4.17 | 15.1 | 1.95 | configured |
+| power (uW) | <= 0.6 | 0.209 |  |  | configured |
+| matching (sigma/mean) | <= 0.08 | 0.0422 |  |  | configured |
+| stability (deg) | >= 60 | 80.0 | 78.8 | 81.2 | configured |
+| model_agreement (%) | <= 10 | 1.49 | 1.47 | 2.34 | configured |
 | logic_bench (failures) | 0 | 0 |  |  | Icarus |
 | setup_slack (ns) | >= 0 | 24515.58 |  |  | flow |
 | hold_slack (ns) | >= 0 | 0.1 |  |  | flow |
 | route_violations | 0 | 0 |  |  | flow |
-| force_noise (N, stretch) | <= 0.05 | 0.0024 | 0.0032 | 0.0018 | configured |
+| force_noise (N, stretch) | <= 0.05 | 0.0023 | 0.0032 | 0.0017 | configured |
 | quiet_fine (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 | quiet_wide (spikes in 2 s, stretch) | 0 |  |  | 0 | configured |
 
-The holding figure is the worst of three levels at ff_hot: 1.2e-4 N at 0 N,
-0.045 N at 5 N in fine and 0.224 N at 20 N in wide. The model's rates at
-5 N are 692, 185 and 2030 Hz against the channel's 694, 182 and 1999 Hz at tt, ss_cold
-and ff_hot. The loop's margin sits about 2.5 degrees below its
-figure before the level stage's bound sink, whose gate shares `nbias` with
-the input stage's sink. The sequencer's slacks are the worst of the slow and fast Liberty
+The holding figure is the worst of three levels at ff_hot: 1.6e-4 N at 0 N,
+0.0089 N at 5 N in fine and 0.044 N at 20 N in wide. The whole channel,
+spikes and all, reads the same within 0.3 % at 5 N, at 20 N and over the 2 s
+grip when `diff` is taken as a mean over 1 ms about each point, and within
+5 % from single points, which each spike's kick on `diff` moves; at 0 N it
+reads 1.4e-4 N (`make review-hold_channel` on the circuits and layout of
+commit 18969d7). The least wide step at ff_hot is the 18 to 20 N step, where
+the level stage's floor caps I_exc and the rate rides on the refractory
+period near 3.8 kHz. The model's rates at 5 N are 802, 207 and 2236 Hz
+against the channel's 815, 204 and 2185 Hz at tt, ss_cold and ff_hot. The
+loop's margin sits about 2 degrees below the 82.0, 80.6 and 83.4 degrees of
+the CI run of commit 1534118. The sequencer's slacks are the worst of the slow and fast Liberty
 corners with a 5 % derate, the setup slack on a 30.5 us period. The matching
 figure comes from a new draw of its 20 fixed seeds whenever the device list
-changes: it read 0.041 before the level stage's bound sink, 0.051 with that
-sink's first 64/4 um cut (CI run of commit 0ecc067) and 0.040 now. The
+changes: it read 0.040 in the CI run of commit 1534118 and 0.042 now. The
 datasheet has the model's transfer curves and its mismatch yield.
 
 The channel's own configuration, `signoff/channel.toml`, holds the drawn cell
@@ -146,31 +164,36 @@ to the function row on the same extraction, with zero DRC errors in KLayout
 and Magic and an LVS match in netgen. Its function bench parks, releases and
 presses to 5 N in fine from a source on RESET, since the whole channel with
 its sequencer runs in the other configuration. In the same CI run it read
-694, 182 and 1995 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted gate-via
-fault in LVS, and ended SIGNOFF PASS. `signoff/dattap.toml` ended SIGNOFF
-PASS too, with its three planted faults caught: the transconductor drawn at
-121 um (fine_idle, 45 spikes at ff_hot), the transconductor drawn as
-wide as the stack (the model's idle_ratio_fine, 0.82 to 1.00) and RANGE changed
-in the cycle that RESET rises (logic_bench, 535 failures). `.ci/run`
-ran on a clean clone with an empty HOME after klayout had been removed from
-`PYTHON_EXE` and scipy, matplotlib, pytest and klayout from `python3`, and
-took 18.7 minutes of wall time and 1.71 hours of CPU time on 8 cores.
+815, 204 and 2184 Hz at 5 N at tt, ss_cold and ff_hot, caught the planted
+gate-via fault in LVS, and ended SIGNOFF PASS. `signoff/dattap.toml` ended
+SIGNOFF PASS too, with its three planted faults caught: the transconductor
+drawn at 121 um (fine_idle, 39 spikes at ff_hot), the transconductor drawn as
+wide as the stack (the model's idle_ratio_fine, 0.80 to 1.00) and RANGE
+changed in the cycle that RESET rises (logic_bench, 535 failures). `.ci/run`
+ran on a clean clone with an empty HOME after scipy, matplotlib and pytest
+had been removed from `python3`, and took 18.4 minutes of wall time and 1.70
+hours of CPU time on 8 cores.
 
 The project adds rows of its own, in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |:--|:--|--:|--:|--:|:--|
-| bias_kick (mV) | <= 5 | 3.39 | 2.63 | 4.26 | configured |
+| bias_kick (mV) | <= 5 | 3.41 | 2.64 | 4.28 | configured |
 | spike_coupling (fF) | <= 0.02 | 0 |  |  | configured |
 | spike_b_coupling (fF) | <= 0.02 | 0 |  |  | configured |
-| park_return_fine (N) | <= 0.1 | 0.0003 | 0.0004 | 0.00022 | configured |
-| park_return_wide (N) | <= 0.1 | 0.00062 | 0.00087 | 0.00045 | configured |
-| park_loaded_power (uW) | <= 0.6 | 0.314 | 0.262 | 0.470 | configured |
+| park_return_fine (N) | <= 0.1 | 0.00028 | 0.00038 | 0.00021 | configured |
+| park_return_wide (N) | <= 0.1 | 0.00060 | 0.00084 | 0.00043 | configured |
+| park_loaded_power (uW) | <= 0.6 | 0.308 | 0.255 | 0.464 | configured |
+| leak_5n_fine (N in 100 ms) | <= 0.04 |  |  | 0.0089 | configured |
+| leak_20n_wide (N in 100 ms) | <= 0.09 |  |  | 0.044 | configured |
+| hold_2s (N) | <= 0.2 | 0.00095 | 4.5e-6 | 0.103 | configured |
+| wide_settle (%) | <= 1 | 0.140 | 0.0087 | 0.513 | configured |
+| model_agreement_wide (%) | <= 10 | 0.570 | 1.93 | 0.024 | configured |
 | taxel_charge (%) | <= 0.1 | 0.0569 |  |  | configured |
-| step_error (%) | <= 1 | 0.263 | 0.138 | 0.195 | configured |
-| idle_ratio_fine (model) | <= 0.5 | 0.436 | 0.400 | 0.465 | configured |
-| idle_ratio_wide (model) | <= 0.9 | 0.642 | 0.601 | 0.676 | configured |
-| exc_span (e-folds, stretch) | 2 to 3 | 3.36 | 2.48 | 4.67 | configured |
+| step_error (%) | <= 1 | 0.160 | 0.122 | 0.136 | configured |
+| idle_ratio_fine (model) | <= 0.5 | 0.397 | 0.400 | 0.453 | configured |
+| idle_ratio_wide (model) | <= 0.9 | 0.589 | 0.608 | 0.660 | configured |
+| exc_span (e-folds, stretch) | 2 to 3 | 3.73 | 2.77 | 4.99 | configured |
 
 The bias kick is the worst peak-to-peak swing of `nbias`, `offset`, `leak`,
 `thr` and `refr` between 150 and 250 ms after release at 5 N. The coupling
@@ -182,17 +205,33 @@ reads 5.63 fF on the same bench (`make review-spike_beside_gate`, commit
 balance and hold `diff` at every release to its DC park point. The loaded-park
 row is the worse of two parks, at 5 N in fine and at 20 N in wide, each
 unloaded within 1 ms of release and averaged over the next 100 ms. In fine
-it reads 0.314, 0.262 and 0.429 uW at tt, ss_cold and ff_hot, with `diff`
-165, 107 and 242 mV below its park point, and in wide 0.314, 0.262 and
-0.470 uW, 350, 227 and 438 mV below. Neither window holds a spike, and after
-a refresh at 0 N the same bench reads 694, 182 and 1996 Hz at 5 N. The neuron's step error holds each interval of
-the neuron alone at the 20 us step within 1 % of the mean at 1 us, at 1 nA
-and 100 nA. The model's idle ratios are I_exc at 0 N over the least input
-current at which the neuron alone fires, both from the model bench's block
-runs. The span of I_exc has a budget of 2 to 3 e-folds and gates nothing; the
-design runs longer at tt and ff_hot to keep the ss_cold slope. Force noise is
-an estimate from `.noise` of the input stage and level stage, referred to
-force.
+it reads 0.307, 0.255 and 0.423 uW at tt, ss_cold and ff_hot, with `diff`
+171, 111 and 252 mV below its park point, and in wide 0.308, 0.255 and
+0.464 uW, 359, 234 and 449 mV below. Neither window holds a spike, and after
+a refresh at 0 N the same bench reads 815, 204 and 2184 Hz at 5 N.
+
+The leakage rows are the hold bench's 5 N and 20 N levels, and hold_2s is a
+grip of 3 N in fine held 2 s, each read as charge at `diff` over the charge
+of one more newton at that force. Under force the gate sits below `park` by
+`diff`'s rise over the input stage's gain, 1.41 and 3.08 mV at 5 N and 20 N
+at ff_hot, and the gate-side switch's junction on the gate leaks in
+proportion. Over the grip at ff_hot the bench prints every device path into
+the gate: the junction carries 1.29 fA of the 1.31 fA that the charge gives,
+the switch's channel 1.8e-4 fA and its band-to-band current 5e-13 fA, and
+the kit's models give the input device no gate current. The wide settling
+row is the worst over the levels from 10 to 20 N of the rate over a
+window's last two fifths against the two fifths before; the lower levels
+print theirs (0.0035, 0.0064 and 0.077 % at most) and are not held, since
+their windows run a tenth of a second and more. The model's rate at 20 N in
+wide is 3765, 1843 and 3879 Hz against the channel's 3744, 1808 and 3878 Hz
+over the last two fifths of a 40 ms window. The neuron's step error holds
+each interval of the neuron alone at the 20 us step within 1 % of the mean
+at 1 us, at 1 nA and 100 nA. The model's idle ratios are I_exc at 0 N over
+the least input current at which the neuron alone fires, both from the model
+bench's block runs. The span of I_exc has a budget of 2 to 3 e-folds and
+gates nothing; the design runs longer at tt and ff_hot to keep the ss_cold
+slope. Force noise is an estimate from `.noise` of the input stage and level
+stage, referred to force.
 
 ## Parked gate voltage, drive and exponent
 
@@ -204,35 +243,36 @@ extraction.
 
 | Corner | Parked gate = drive (V) | diff at 5 N (mV) | I_exc at rest (pA) | e-folds, 0.5 to 5 N | Idle ratio fine | Idle ratio wide | Offset sink headroom (V) |
 |:--|--:|--:|--:|--:|--:|--:|--:|
-| tt | 0.910 | 164 | 20.5 | 3.36 | 0.38 | 0.55 | 0.470 |
-| ss_cold | 0.665 | 107 | 14.4 | 2.48 | 0.35 | 0.52 | 0.152 |
-| ff_hot | 1.187 | 242 | 28.6 | 4.67 | 0.40 | 0.57 | 0.858 |
+| tt | 0.913 | 171 | 16.9 | 3.73 | 0.36 | 0.53 | 0.445 |
+| ss_cold | 0.668 | 111 | 11.4 | 2.77 | 0.33 | 0.50 | 0.127 |
+| ff_hot | 1.189 | 252 | 25.4 | 4.99 | 0.39 | 0.56 | 0.830 |
 
 The offset sink has least headroom at ss_cold, the edge of saturation. Its
 replica in the leak path sits at the same point, so the idle ratio holds, and
 both idle rows read no spike over 20 seeds at tt and ff_hot on the schematic
-(`make review`, before the level stage's bound sink). The extraction lowers
-I_exc at rest by some 15 % against the schematic, so the wide idle ratio sits
-below its 0.6 to 0.75 budget at tt while both wide rows still hold. The bound
-sink sits in triode at rest and leaves these figures as they were in the CI
-run of commit 97a3d7c to three digits.
+(`make review`, before the level stage's bound sink). Mp2, at I1 near 20 nA,
+sits in moderate inversion, so halving it with its stack twin raised its V_SG
+more than the twin's at I_off and lowered I_exc at rest by some 15 %; the
+fine idle ratios fell from 0.38, 0.35 and 0.40 and the wide ones from 0.55,
+0.52 and 0.57, below the wide budget of 0.6 to 0.75 at tt while both wide
+rows hold.
 
 ## Crossings
 
 Each block's shortest bench also ran once, outside CI, at the crossings of
 the supply and temperature ranges and with the passives skewed against the
-transistors (`make crossings`, schematic, before the level stage's bound
-sink, which was not run there). `doc/crossings.rst` has the whole table.
+transistors (`make crossings`, schematic, on the working tree of commit
+18969d7). `doc/crossings.rst` has the whole table.
 
 | Corner | Rate at 5 N (Hz) | Phase margin (deg) | Step error (%) | Drive (V) |
 |:--|--:|--:|--:|--:|
-| ss, 1.62 V, 0 C | 359 | 84.4 | 3.75 | 0.662 |
-| ff, 1.62 V, 70 C | 833 | 83.9 | 0.15 | 0.828 |
-| ss, passives low | 1280 | 85.8 | 0.18 | 0.897 |
-| ff, passives high | 657 | 82.6 | 0.14 | 0.918 |
+| ss, 1.62 V, 0 C | 420 | 80.3 | 3.77 | 0.665 |
+| ff, 1.62 V, 70 C | 956 | 80.2 | 0.17 | 0.830 |
+| ss, passives low | 1518 | 81.4 | 0.18 | 0.900 |
+| ff, passives high | 764 | 79.0 | 0.15 | 0.921 |
 
-At ff, 1.62 V, 70 C the fine slope is 182 Hz/N and the least wide step
-109.5 Hz. The schematic neuron's step error at ss, 1.62 V, 0 C misses its
+At ff, 1.62 V, 70 C the fine slope is 210 Hz/N and the least wide step
+115.7 Hz. The schematic neuron's step error at ss, 1.62 V, 0 C misses its
 1 % as it does at ss_cold on the schematic; on the extraction that row is
 met.
 
@@ -240,16 +280,22 @@ met.
 
 Every block is drawn by its own klayout.db script under `layout/`, and
 `layout/dattap.py` places the five leaves and wires them as the top cell
-`dattap` (238.17 x 175.57 um, 41,816 um2). The input stage holds A and B as
+`dattap` (237.57 x 186.97 um, 44,418 um2). The input stage holds A and B as
 one row A B A of equal MIM units inside a ring of twelve dummies, so both
 sections share a centroid. Mp_diff and its park twin are interdigitated with
-dummies at the ends, as are their sinks. The mirror bank draws each matched
-group as one interdigitated or common-centroid row with dummies: the PMOS
-unit mirror, the offset sink units with the wide chain split around them, the
-stack with its replica and the leak replica's output, and the eight leak diode
-units. Devices whose wells sit on their own source (the lower stack devices
-and the level stage's Mp2) have their own n-wells. The level stage's bound
-sink is a row of eight 4/1 um fingers under Mp2's well.
+dummies at the ends, as are their sinks, and the sinks' cascodes sit in a
+row under them, split by a tap strip. The gate-side switch device is a
+single 0.42 um finger with the least contacted drain on the gate, and its
+`reset_b` track runs on the device's far side from the gate net. The mirror
+bank draws each matched group as one interdigitated or common-centroid row
+with dummies: the PMOS unit mirror, the offset sink units with the wide chain
+split around them, the stack with its replica and the leak replica's output,
+and the eight leak diode units, with the replica sink's cascode in a row
+under the sinks. Devices whose wells sit on their own source (the lower stack
+devices and the level stage's Mp2) have their own n-wells. The level stage's
+bound sink is a row of eight 4/1 um fingers under Mp2's well, beside the
+floor's nbias sink, and the floor's diode units and its long output sit in a
+well of their own at the bottom.
 
 RESET and RANGE reach the input stage on the side away from the gate, and the
 neuron sits in the far corner, so no digital line runs beside or over the
@@ -290,10 +336,10 @@ the pending list. signoff runs under its own interpreter, named by
 `PYTHON_EXE`, which needs the klayout module as well.
 
 Every target that runs Python first installs the pinned Python packages
-(`PACKAGES` in the Makefile) into `python3`, and klayout into `PYTHON_EXE`,
-so a fresh clone needs only the system tools. On a fresh clone with those
-packages removed, `make` printed the transfer table in 5.6 minutes (commit
-c080cb2).
+(`PACKAGES` in the Makefile) that `python3` lacks, and klayout into
+`PYTHON_EXE` where it lacks it,
+so a fresh clone needs only the system tools. A module that the interpreter
+already has is left as it is.
 
 | Command | What it does |
 |:--|:--|
@@ -318,9 +364,15 @@ the mean of at least three interspike intervals after the first, so a window
 needs five spikes. At the low end of a slope or step (0 N and 0.5 N) the rate
 is (n + 1) / window, which can only overstate it. Every force level is reached
 from its own park at 0 N with the force ramped in 1 ms after release, and each
-5 N window in fine is 45 ms, which holds at least five spikes at ss_cold.
-Holding and settling are read as charge on the input node at `diff`, in
-newtons, with tightened abstol, chgtol and vntol. The loop is measured with
+5 N window in fine is 35 ms, which holds at least seven spikes at ss_cold.
+Below 10 N the wide windows follow the slowest rates of their supply, those
+of ss_cold under 1.7 V and of tt above, and from 14 N up they are 40 ms long
+above 1.7 V so that the last two fifths read a settled rate. Holding and
+settling are read as charge on the input node at `diff`, in newtons, with
+tightened abstol and chgtol; the hold bench runs without the neuron, so its
+2 s grip takes long steps. The fixture points the operating point at the
+neuron's rest, which it can otherwise miss for a DC balance halfway through
+a reset. The loop is measured with
 the reset switch off and a bench-only 1 Tohm path from gate to `diff`. Every
 bench runs with gmin at 1e-15 and reltol at 1e-5, and every spiking bench
 takes at most 20 us a step. The whole-channel bench runs the sequencer's
