@@ -100,8 +100,10 @@ period.
 | Channel area | 44,418 um2 (237.57 x 186.97 um) |
 | Power at 5 N, tt | 0.209 uW |
 
-The floor, leakage, area and power figures come from the CI run of commit
-18969d7, whose results follow.
+The leakage, area and power figures come from the CI run of commit 18969d7,
+whose results follow. The floor is the mirror's current into a fixed 1.2 V
+in a DC run of the floor's three devices alone at each corner (5.9 pA at
+ff_hot, 4.3 pA at tt, 3.1 pA at ss_cold), made outside CI while sizing them.
 
 ## Results
 
