@@ -21,10 +21,8 @@ function: whole channel with its sequencer, from power-up to a range change
 
 Vdd vdd 0 {vdd}
 Iref iref 0 5n
-* The clock reaches only the sequencer's input bridge. Its 100 ns edges are
-* those of a low-power clock net, and sharper ones would only add solver
-* steps at every edge.
-Vclk clk 0 pulse(0 {vdd} {period / 2} 100n 100n {period / 2 - 100n} {period})
+* The clock reaches only the sequencer, so it runs as a digital source.
+Xclock clk seq_clock
 Vrst rst_n 0 pwl(0 0 {start} 0 {start + 2n} {vdd})
 Vrange range_req 0 pwl(0 0 {request} 0 {request + 2n} {vdd})
 Vrefresh refresh 0 0

@@ -10,7 +10,7 @@ seq_cosim: dattap_seq in d_cosim, power-up and one range change
 * Both requests fall at least a quarter period away from a clock edge.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vclk clk 0 pulse(0 {vdd} {0.5 / 32768} 5n 5n {0.5 / 32768 - 5n} {1 / 32768})
+xclock clk seq_clock
 vrst rst_n 0 pwl(0 0 1m 0 1.000005m {vdd})
 vrange range_req 0 pwl(0 0 13m 0 13.000005m {vdd})
 vrefresh refresh 0 0
