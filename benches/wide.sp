@@ -11,8 +11,9 @@ wide: rate at 0 to 20 N in 2 N steps, each level from its own park
 * window is long, since (n + 1) / window overstates it. From 12 N up at the
 * higher supplies, where vin runs on the level stage's floor current, the
 * dwell also spans some six of vin's time constants at ff_hot, so the last
-* two fifths read a settled rate. At 1.62 V Mp1 carries some 200 pA at 20 N
-* and settles within a millisecond.
+* two fifths read a settled rate. At 1.62 V and 0 C Mp1 carries some 100 pA
+* at 20 N (a schematic run of the hold bench's blocks), and vin settles with
+* a time constant near 0.3 ms.
 .param park = 5m ramp = 1m edge = 5n settle = 0.1m
 .param low = {vdd < 1.7}
 .param d0 = {low ? 500m : 100m} d2 = {low ? 400m : 100m} d4 = {low ? 120m : 40m}

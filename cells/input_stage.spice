@@ -16,6 +16,7 @@ XMncas diff park sink vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64
 * same devices at the same current, so park sits at the balance point of the gate
 XMppark park park vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMnpark park_sink nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the sink's cascode too, so the twin's sink sits at the same drain voltage
 XMnpcas park park park_sink vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * FEEDBACK CAPACITORS
