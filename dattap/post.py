@@ -142,11 +142,16 @@ def part_rate(times, start, end):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def late_rate(times, window):
+    """Rate over the window's last two fifths."""
+    return part_rate(times, window.start + 0.6 * (window.end - window.start), window.end)
+
+
 def settle_error(times, window):
     """Rate over the window's last two fifths against the two fifths before, in per cent."""
     fifth = (window.end - window.start) / 5
     early = part_rate(times, window.start + fifth, window.start + 3 * fifth)
-    late = part_rate(times, window.start + 3 * fifth, window.end)
+    late = late_rate(times, window)
     return 100 * abs(late - early) / late
 
 
@@ -218,6 +223,18 @@ def wide(report, path, park=None):
         report.add("settle_error_pct", largest(held.items())[1])
     else:
         report.miss("settle_error_pct", "a window at 10 N or above has no settling figure")
+
+    # The steps from 10 N up once more, from the windows' last two fifths
+    # alone: the whole windows hold vin's settling after each release.
+    try:
+        late = {level: late_rate(times, picked[level]) for level in needed}
+    except (KeyError, TooFewSpikes) as reason:
+        for name in ("settled_step_min_hz", "settled_step_min_at_n"):
+            report.miss(name, f"a window at 10 N or above has no late rate: {reason}")
+    else:
+        low, step = least([(level, late[level + 2] - late[level]) for level in needed[:-1]])
+        report.add("settled_step_min_hz", step)
+        report.add("settled_step_min_at_n", low)
 
     shared = shared_release(picked)
     lacking = [f"{level:g} N" for level in WIDE_LEVELS if rates.get(level) is None]
@@ -496,7 +513,8 @@ def level_figures(levels):
 BENCHES = {
     "fine": (fine, level_figures((0.5, 5.0)) + ["slope_hz_per_n"]),
     "wide": (wide, level_figures(WIDE_LEVELS) + ["step_min_hz", "step_min_at_n", "power_20n_uw"]
-             + [f"settle_{tag(level)}n_pct" for level in WIDE_LEVELS if level > 0] + ["settle_error_pct"]),
+             + [f"settle_{tag(level)}n_pct" for level in WIDE_LEVELS if level > 0] + ["settle_error_pct"]
+             + ["settled_step_min_hz", "settled_step_min_at_n"]),
     "idle": (idle, ["fine_spikes", "wide_spikes"]),
     "quiet": (quiet, ["fine_spikes", "wide_spikes"]),
     "power": (power, level_figures((5.0,)) + ["total_uw"]),

@@ -101,6 +101,8 @@ def test_wide(tmp_path, capsys):
     assert figures["settle_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["step_min_hz"] == pytest.approx(3.0, rel=1e-6)
     assert figures["step_min_at_n"] == 12
+    assert figures["settled_step_min_hz"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["settled_step_min_at_n"] == 12
 
 
 def drifting(hz, late_hz):
@@ -134,6 +136,17 @@ def test_wide_settle_worst_at_10n_and_above(tmp_path, capsys):
         assert figures["settle_error_pct"] == pytest.approx(expected, rel=1e-3)
 
 
+def test_wide_settled_steps_read_the_late_rates(tmp_path, capsys):
+    # 18 N still climbs to 88 Hz late in its window: 2 Hz below 20 N's 90 Hz
+    # there, while over the whole windows the least step stays elsewhere
+    wide_drift_run(tmp_path / "wide.raw", {18: 88.0})
+    code, figures, err = run("wide", tmp_path / "wide.raw", capsys)
+    assert code == 0, err
+    assert figures["settled_step_min_hz"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["settled_step_min_at_n"] == 18
+    assert figures["step_min_at_n"] != 18
+
+
 def test_wide_settle_too_few_spikes(tmp_path, capsys):
     bench = Transient(step=1e-3)
     bench.segment("wide", [(0.0, 0.3)])
@@ -146,6 +159,7 @@ def test_wide_settle_too_few_spikes(tmp_path, capsys):
     assert "settle_12n_pct" not in figures and "settle_error_pct" not in figures
     assert "settle_12n_pct: no figure: 12 N window: 0 spikes" in err
     assert "settle_error_pct: no figure" in err
+    assert "settled_step_min_hz: no figure" in err
 
 
 def test_wide_level_missing(tmp_path, capsys):
