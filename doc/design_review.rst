@@ -296,7 +296,15 @@ drawn channel in CI.
        floor caps I_exc near 90 nA at ff_hot, where the rate rides on the
        refractory period, so the top step fell to 4.80 Hz there (wide_steps,
        at least 3 Hz); three floors were tried, recorded in the failure
-       notes.
+       notes. The whole windows still hold some of ``vin``'s settling after
+       each release: at ff_hot the 20 N window reads 3830.6 Hz whole and
+       3878.0 Hz over its last two fifths, and the 18 to 20 N step 4.80 Hz
+       whole against 5.46 Hz over the last two fifths and 5.54 Hz over the
+       last fifth. wide_steps keeps the whole windows, the lower figure; the
+       wide bench also prints ``settled_step_min_hz``, the least step from 10
+       N up over the last two fifths: 176, 232 and 5.46 Hz at tt, ss_cold
+       and ff_hot (``signoff sim`` of the wide bench on the extraction of
+       commit 7900857, read by the wide bench's post of commit a83cc07).
    * - R21
      - CI fails on a new machine. signoff runs under the interpreter of
        ``PYTHON_EXE``, which there has no klayout module, and ``make`` on a

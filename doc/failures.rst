@@ -646,8 +646,10 @@ Symptom
    the refractory period, the 18 to 20 N step shrank towards the row's 3 Hz.
 
 Cause
-   At 20 N in wide at ff_hot Mp1 carries 0.13 pA, so ``vin``, with some
-   1.3 pF on it, would settle over about a second. Its time constant is that
+   At 20 N in wide at ff_hot Mp1 carries under a picoampere (0.08 pA on the
+   extraction of commit b23d1c3, a run of the hold bench's blocks), so
+   ``vin``, with some 1.3 pF on it before Mp2 was halved and some 1 pF
+   after, would settle over seconds. Its time constant is that
    capacitance times n U_T over Mp1's current and the floor's, while the top
    step grows as the floor shrinks, since beyond the floor I_exc follows
    Mp1's current only as a fraction of the floor. A floor fast enough for a
@@ -758,3 +760,70 @@ Fix
    100 and 35 ms, the whole channel's fine hold 35 ms, and the corner sweep
    steps 2 mV. The CI run of commit 18969d7 took 1.70 hours of CPU time and
    18.4 minutes of wall time.
+
+CI over its budget on slower cores
+----------------------------------
+
+Symptom
+   ``.ci/run`` on a clean clone of commit 73776d9, whose benches are those of
+   commit 18969d7, took 42.3 minutes of wall time and 4.26 hours of CPU time
+   on 8 cores, where the CI run of commit 18969d7 had taken 18.4 minutes and
+   1.70 hours on the machine before it. Every row read as before.
+
+Cause
+   The cores are slower: 2.5 times the CPU time for the same decks. Of the
+   whole-channel function bench's 102,575 steps at ff_hot, some 40 fell in
+   each period of the sequencer's clock, since the analog pulse source that
+   drove the clock's input bridge put four breakpoints into every period
+   and the solver cut its step to some 10 ns at each.
+
+Fix
+   The clock is a digital source into the sequencer, and the analog steps
+   no longer see its edges. ``signoff sim`` of the function bench at ff_hot
+   on the extraction took 337 s and 37,341 steps, against 1,104 s in the CI
+   run of commit 73776d9, and read 2181.3 Hz at 5 N (2180.9 Hz before) and
+   park errors of 2.2e-4 and 4.5e-4 N (2.1e-4 and 4.3e-4 N before). The
+   rest of the CI time is spikes and the 20 us step that every spiking bench
+   keeps, so on these cores CI stays over 2 hours of CPU time.
+
+Wide steps read through vin's settling
+--------------------------------------
+
+Symptom
+   A review of the wide bench found the least step at ff_hot, 4.80 Hz from
+   18 to 20 N over the whole windows, 12 % below the 5.46 Hz that the
+   windows' last two fifths give (``signoff sim`` of the wide bench on the
+   extraction of commit 7900857, read by hand and then by the wide bench's
+   post of commit a83cc07).
+
+Cause
+   The settling row compares the last two fifths with the two before and
+   reads 0.51 %, but the first fifth of each window is further off: the
+   20 N window reads 3830.6 Hz whole and 3878.0 Hz late, and the step is a
+   thousandth of the rate.
+
+Fix
+   None to the row: wide_steps keeps the whole windows, whose step is the
+   lower. The bench prints ``settled_step_min_hz`` beside it, the least step
+   from 10 N up over the last two fifths: 176, 232 and 5.46 Hz at tt, ss_cold
+   and ff_hot, within 0.1 Hz of the last fifth's at ff_hot.
+
+Comments with figures that no run made
+--------------------------------------
+
+Symptom
+   A review of the comments beside the level stage's floor and in the wide
+   bench found three figures that no run had made: the floor moving I_exc
+   at 5 N in fine by under 5 %, Mp1 carrying some 200 pA at 20 N in wide at
+   1.62 V, and 0.13 pA at 20 N in wide at ff_hot in the floor's failure
+   note.
+
+Cause
+   They were estimates written while the floor was sized and not checked
+   once it was drawn.
+
+Fix
+   Block runs of the hold bench's deck with the floor and without it
+   (schematic) read 5.4 % at ff_hot and 0.6 % at tt, 101 pA at 1.62 V and
+   0 C, and 0.08 pA at ff_hot on the extraction; the comments now carry
+   these figures and say where they come from.

@@ -152,7 +152,12 @@ grip when `diff` is taken as a mean over 1 ms about each point, and within
 reads 1.4e-4 N (`make review-hold_channel` on the circuits and layout of
 commit 18969d7). The least wide step at ff_hot is the 18 to 20 N step, where
 the level stage's floor caps I_exc and the rate rides on the refractory
-period near 3.8 kHz. The model's rates at 5 N are 802, 207 and 2236 Hz
+period near 3.8 kHz. The row reads whole windows, which still hold some of
+`vin`'s settling after each release: over the windows' last two fifths alone
+the least step from 10 N up is 176, 232 and 5.46 Hz at tt, ss_cold and
+ff_hot, at 18 to 20 N each (`settled_step_min_hz`, printed and not held;
+`signoff sim` of the wide bench on the extraction of commit 7900857, read by
+the wide bench's post of commit a83cc07). The model's rates at 5 N are 802, 207 and 2236 Hz
 against the channel's 815, 204 and 2185 Hz at tt, ss_cold and ff_hot. The
 loop's margin sits about 2 degrees below the 82.0, 80.6 and 83.4 degrees of
 the CI run of commit 1534118. The sequencer's slacks are the worst of the slow and fast Liberty
@@ -174,7 +179,9 @@ wide as the stack (the model's idle_ratio_fine, 0.80 to 1.00) and RANGE
 changed in the cycle that RESET rises (logic_bench, 535 failures). `.ci/run`
 ran on a clean clone with an empty HOME after scipy, matplotlib and pytest
 had been removed from `python3`, and took 18.4 minutes of wall time and 1.70
-hours of CPU time on 8 cores.
+hours of CPU time on 8 cores. The same benches took 42.3 minutes and 4.26
+hours in the CI run of commit 73776d9 on a machine with slower cores, which
+the failure notes record with what was saved there.
 
 The project adds rows of its own, in the same run.
 
@@ -378,5 +385,6 @@ a reset. The loop is measured with
 the reset switch off and a bench-only 1 Tohm path from gate to `diff`. Every
 bench runs with gmin at 1e-15 and reltol at 1e-5, and every spiking bench
 takes at most 20 us a step. The whole-channel bench runs the sequencer's
-clock with 100 ns edges, since the clock reaches only the sequencer's input
-bridge.
+clock as a digital source, since the clock reaches only the sequencer: an
+analog pulse source cut the solver's step at each of its edges and cost some
+40 steps a period.
