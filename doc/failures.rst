@@ -784,7 +784,9 @@ Fix
    run of commit 73776d9, and read 2181.3 Hz at 5 N (2180.9 Hz before) and
    park errors of 2.2e-4 and 4.5e-4 N (2.1e-4 and 4.3e-4 N before). The
    rest of the CI time is spikes and the 20 us step that every spiking bench
-   keeps, so on these cores CI stays over 2 hours of CPU time.
+   keeps, so on these cores CI stays over 2 hours of CPU time. On the next
+   machine, with faster cores, the CI run of commit f4583c4 took
+   14.4 minutes and 1.27 hours.
 
 Wide steps read through vin's settling
 --------------------------------------

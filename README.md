@@ -181,7 +181,10 @@ ran on a clean clone with an empty HOME after scipy, matplotlib and pytest
 had been removed from `python3`, and took 18.4 minutes of wall time and 1.70
 hours of CPU time on 8 cores. The same benches took 42.3 minutes and 4.26
 hours in the CI run of commit 73776d9 on a machine with slower cores, which
-the failure notes record with what was saved there.
+the failure notes record with what was saved there. The CI run of commit
+f4583c4, with the sequencer's clock as a digital source, met every row of
+both configurations and took 14.4 minutes of wall time and 1.27
+hours of CPU time on 8 faster cores.
 
 The project adds rows of its own, in the same run.
 
