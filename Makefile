@@ -46,6 +46,8 @@ check: test layout | packages
 	wait $$dattap || status=1; \
 	wait $$channel || status=1; \
 	cat build/check_dattap.log build/check_channel.log; \
+	echo "Open items, signoff/pending:"; \
+	cat signoff/pending; \
 	exit $$status
 
 # REVIEW RUNS

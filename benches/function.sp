@@ -11,7 +11,7 @@ function: whole channel with its sequencer, from power-up to a range change
 * applied once ready is high and removed before the next park. The fine hold
 * gives seven spikes at ss_cold, and the wide one only settles diff for its
 * newtons-per-volt scale.
-.param period = {1 / 32768}
+.param period = {1 / clock_hz}
 .param start = 1m
 .param press = 12m ramp = 1m hold = 35m
 .param request = {52m + period / 4}

@@ -4,10 +4,11 @@
 * every period, and the solver cut its step to some 10 ns at each and took
 * some 40 steps a period to grow it back; digital events leave the analog
 * steps alone.
+.param clock_hz = 32768
 .subckt seq_clock clk
 vcontrol control 0 1
 aclock control clk seq_clock_source
-.model seq_clock_source d_osc cntl_array = [0 2] freq_array = [32768 32768]
+.model seq_clock_source d_osc cntl_array = [0 2] freq_array = [{clock_hz} {clock_hz}]
 + duty_cycle = 0.5 init_phase = 0
 .ends seq_clock
 

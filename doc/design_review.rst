@@ -7,8 +7,11 @@ for the architecture, was fixed in it, and has the test or run named beside
 it. A second reading added S1 to S3, and a third, of the first circuit and
 the changed architecture, added R10 to R16. A fourth, of the drawn and
 extracted channel, added R17 to R22, and a fifth, of the plan as changed for
-them, added R26. R17 is open. Its fix belongs to the work on the zero over
-supply and temperature, and its status says what has been run so far.
+them, added R23 to R27, and a sixth, of the rapidly adapting mode's plan,
+added R28 to R32. R17, R23 to R25, R27 and R28 to R32 are open. R17 and its
+plate driver's findings belong to the work on the zero over supply and
+temperature, and R28 to R32 to the rapidly adapting variant. Each stands on
+the pending list until it is built.
 
 The status column says what was run and what it read. "Schematic run" is
 ``signoff sim`` of the named bench at tt, ss_cold and ff_hot on the
@@ -339,6 +342,31 @@ drawn channel in CI.
        at 0.14 um beside the gate net reads 5.63 fF, against 0 fF without
        it. The datasheet gives the onset force and the power at 20 N in wide
        from the CI run of commit 1534118, and the IREF rule.
+   * - R23
+     - A drive that rises with temperature moves the zero by about 0.3 N/K
+       whatever its size, since the zero's charge is the taxel's capacitance
+       times the drive.
+     - serious
+     - Open. A drive flat in temperature, its coefficient set by the zero
+     - project row zero_temperature, at most 0.05 N/K at every corner
+     - Not built; no bench yet.
+   * - R24
+     - Mp_diff's own gate charge to its well and source is not referenced, and
+       would move the zero some 0.08 N/K with a perfect plate.
+     - serious
+     - Open. A mildly CTAT drive near -0.45 mV/K, and a zero bench that counts
+       every charge on the gate, device charge included
+     - project row zero_temperature at every corner
+     - Not built; no bench yet.
+   * - R25
+     - No follower makes PLATE at ss_cold, where the park point is near 0.665
+       V, and a buffer's margin checked on 2 pF to ground is the wrong load.
+     - serious
+     - Open. A unity-gain buffer with a PMOS input pair, its margin shown
+       inside the channel
+     - loop bench extended to the plate driver, RESET high and low, both
+       ranges, ss_cold and ff_hot
+     - Not built; no bench yet.
    * - R26
      - A 1 % settled rule fails on the slow windows low in wide, where the
        two fifths of a window sit 0.1 s apart and the gate's leakage alone
@@ -349,6 +377,53 @@ drawn channel in CI.
      - CI run of commit 18969d7: the windows from 2 to 8 N settle within
        0.0035, 0.0064 and 0.077 % at tt, ss_cold and ff_hot, printed and not
        held.
+   * - R27
+     - The budgets are not rescaled for a 0.5 V drive, where the plate
+       converts at 182 N/V and PLATE is as sensitive to coupling as the gate.
+     - moderate
+     - Open. Budgets rescaled, sigma(V_drive) at most 4 mV, coupling and bias-
+       kick rows extended to PLATE
+     - matching; coupling rows on PLATE
+     - Not built; no bench yet.
+   * - R28
+     - In the rapidly adapting mode a spike needs the membrane charged after
+       each re-zero, so the force per spike grows with the ramp's speed.
+     - serious
+     - Open. MODE switches the membrane down and raises the leak and the rest
+       current together
+     - project rows ra_quantum and ra_speed at every corner
+     - Not built; no bench yet.
+   * - R29
+     - The unloading re-zero at the level stage's tail trips about four quanta
+       below the zero.
+     - serious
+     - Open. A trip of the mode's own, a twin of Mp1 against a sink near 1.15
+       I1, gated by MODE
+     - project row ra_repress
+     - Not built; no bench yet.
+   * - R30
+     - A fixed park pulse long enough for ss_cold loses a quarter of ff_hot's
+       quantum at 50 N/s.
+     - serious
+     - Open. A pulse that ends once diff is back within the residue band, at
+       most 2 ms
+     - project rows ra_speed and ra_residue at every corner
+     - Not built; no bench yet.
+   * - R31
+     - The gate's leakage budget suits the slowly adapting mode, not a quantum
+       of about 7 fC at ff_hot.
+     - serious
+     - Open. A leakage budget of the mode's own, half a quantum a second at 3
+       sigma
+     - project row ra_idle at every corner and over 20 seeds at ff_hot
+     - Not built; no bench yet.
+   * - R32
+     - The mode's offset stacked on the wide range's puts wide at or above the
+       leak, so every re-zero fires.
+     - moderate
+     - Open. MODE selects one offset sink of its own in place of the range's
+     - project row ra_idle in wide at every corner
+     - Not built; no bench yet.
    * - S1
      - A four-cycle park is too short at ss_cold. After a range change
        ``diff`` is still some 7.5 N off its park point after four cycles,

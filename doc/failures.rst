@@ -829,3 +829,42 @@ Fix
    (schematic) read 5.4 % at ff_hot and 0.6 % at tt, 101 pA at 1.62 V and
    0 C, and 0.08 pA at ff_hot on the extraction; the comments now carry
    these figures and say where they come from.
+
+Open items missing from the pending list
+----------------------------------------
+
+Symptom
+   The pending list was empty while the zero and the transfer curve over
+   supply and temperature (review R17), the plate driver's review findings,
+   the rapidly adapting variant and the address-event encoder were not
+   built, and CI printed no list of open items.
+
+Cause
+   The list had been emptied once every locked row was met, and parts with
+   no sign-off row had no key. signoff prints only the rows it judges, so
+   the list's own keys never reached the CI log.
+
+Fix
+   Each part and open review finding has a row of its own, with its reason
+   and its best figure where a run made one, and ``make check`` prints the
+   list after the sign-off logs.
+
+Clock frequency written twice
+-----------------------------
+
+Symptom
+   A review of the digital sequencer clock found 32.768 kHz typed into the
+   clock source and again into the function bench's period and the
+   sequencer bench's cycle counts, so a change to one would have moved the
+   clock away from the timing that the benches assume.
+
+Cause
+   The clock source was written as a subcircuit of its own, and the benches
+   kept their own copies of the period.
+
+Fix
+   ``clock_hz`` is set once beside the clock source, and both benches take
+   their period from it. The sequencer bench fails when the clock runs at
+   twice the rate that its cycle counts assume (a hand run), and ``signoff
+   sim`` of the function bench at ff_hot reads 2181.3 Hz at 5 N and park
+   errors of 2.2e-4 and 4.5e-4 N, as before.

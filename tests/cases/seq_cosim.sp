@@ -5,9 +5,10 @@ seq_cosim: dattap_seq in d_cosim, power-up and one range change
 
 .model dattap_seq_model d_cosim simulation = "ivlng" sim_args = ["build/seq/dattap_seq.vvp"]
 .include benches/seq_drive.spice
+.csparam clock = {clock_hz}
 
 * SUPPLY AND STIMULUS
-* Both requests fall at least a quarter period away from a clock edge.
+* Both requests fall at least a quarter period away from a rising clock edge.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 xclock clk seq_clock
@@ -27,7 +28,7 @@ set num_threads=1
 save v(reset) v(range) v(ready)
 tran 100n 25m 0 10u
 
-let period = 1 / 32768
+let period = 1 / clock
 let park_cycles = 164
 let range_lead = 2
 let wake_cycles = 164

@@ -347,6 +347,12 @@ against the specification's limits. Only a last line of SIGNOFF PASS from
 the pending list. signoff runs under its own interpreter, named by
 `PYTHON_EXE`, which needs the klayout module as well.
 
+The pending list also holds what is not built yet, under keys of the
+project's own: the zero and the transfer curve held over supply and
+temperature (review R17, with R23 to R25 and R27 on its plate driver), the
+rapidly adapting variant (R28 to R32) and the address-event encoder. No
+locked row is on it. `make check` prints it after the sign-off logs.
+
 Every target that runs Python first installs the pinned Python packages
 (`PACKAGES` in the Makefile) that `python3` lacks, and klayout into
 `PYTHON_EXE` where it lacks it,
