@@ -56,7 +56,8 @@ check: test layout | packages
 # where the patch changes the drawing. doc/design_review.rst keeps what they
 # read.
 REVIEW := build/review
-REVIEW_CASES := hold_junction hold_reltol hold_reltol_fine wide_short wide_step idle_ratio
+REVIEW_CASES := hold_junction hold_reltol hold_reltol_fine wide_short wide_step idle_ratio \
+  onset_ratio onset_span onset_ratio_high
 review_bench_hold_junction := hold --corner ff_hot
 review_bench_hold_reltol := hold --corner ff_hot
 review_bench_hold_reltol_fine := hold --corner ff_hot
@@ -64,6 +65,9 @@ review_bench_wide_short := wide --corner tt
 review_bench_wide_step := wide --corner tt
 review_bench_idle_ratio := idle --corner tt
 review_patch_idle_ratio := tests/faults/idle_ratio.patch
+review_bench_onset_ratio := onset corner --corner tt,ss_cold,ff_hot
+review_bench_onset_span := onset corner --corner tt,ss_cold,ff_hot
+review_bench_onset_ratio_high := onset corner --corner tt,ss_cold,ff_hot
 REVIEW_LAYOUT_CASES := spike_beside_gate hold_channel
 review_bench_spike_beside_gate := coupling
 review_bench_hold_channel := hold --corner ff_hot
@@ -103,6 +107,16 @@ crossings: seq-vvp | packages
 	$(SIGNOFF) sim benches/crossings.toml corner loop neuron_step function \
 	  --corner ss_low_cold,ff_low_hot,ss_passives_low,ff_passives_high --out $(CROSSINGS)/blocks
 	$(SIGNOFF) sim benches/crossings.toml fine wide --corner ff_low_hot --out $(CROSSINGS)/transfer
+
+# RATE OVER SUPPLY AND TEMPERATURE
+# doc/spread.png is drawn from the spread bench, run at tt on the extraction.
+SPREAD := build/spread
+.PHONY: spread-plot
+spread-plot: seq-vvp layout | packages
+	rm -rf $(SPREAD)
+	$(SIGNOFF) sim $(CONFIG) spread --corner tt --out $(SPREAD)
+	$(PYTHON) -m dattap.plots --spread $(SPREAD)/spec/spread/tt/command.log --out doc \
+	  --caption "make spread-plot, commit $$(git rev-parse --short HEAD), extraction"
 
 # MODEL RECORDS
 # Outside CI. Each writes its record under doc/ with the command and commit,

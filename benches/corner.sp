@@ -36,11 +36,12 @@ Vmem sweep_mem 0 0.3
 set num_threads=1
 tran 10u 8m 0 10u
 meas tran park_gate_v find v(xbench.taxel) at=0.9m
+meas tran park_plate_v find v(xbench.plate) at=0.9m
 meas tran rest_diff find v(xbench.xdut.diff) at=1.9m
 meas tran rest_exc find v(xbench.xdut.exc) at=1.9m
 meas tran offset_v find v(xbench.xdut.offset) at=1.9m
 meas tran pressed_diff find v(xbench.xdut.diff) at=7.9m
-let drive_v = park_gate_v
+let drive_v = park_gate_v - park_plate_v
 let delta_5n_v = pressed_diff - rest_diff
 let delta_0p5n_v = delta_5n_v * tanh(0.5 / 20) / tanh(5 / 20)
 let at_0p5n = rest_diff + delta_0p5n_v

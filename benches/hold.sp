@@ -4,8 +4,9 @@
 * (N), wide (0 or 1) and hold (s) set, and a current probe of every device on
 * the gate added to its save and measure lines.
 
-* The input stage runs with its mirror bank, level stage and transconductor
-* and no neuron, so a hold takes long steps and a grip of seconds fits in CI.
+* The input stage runs with its mirror bank, plate driver, level stage and
+* transconductor and no neuron, so a hold takes long steps and a grip of
+* seconds fits in CI.
 * The loop holds the gate within microvolts, so the charge is read at diff
 * and the solver's tolerances are tightened below the leakage budget. Each
 * level has its own park at 0 N in its range. Its drift over the hold, from 5
@@ -42,21 +43,23 @@ Vforce force 0 pwl(0 0 {release + 1m} 0 {release + 1m + ramp} {level}
 
 * BLOCKS
 * exc sits where the neuron holds it at rest
-Xtaxel 0 gate force taxel
+Xtaxel plate gate force taxel
 Xinput vdd 0 gate diff nbias reset range input_stage
+Xplate vdd 0 nbias plate plate_driver
 Xlevel vdd 0 diff nbias offset vin level_stage
 Xgm vdd 0 vin exc transconductor
 Vexc exc 0 0.5
 Xbias vdd 0 iref range nbias offset leak thr refr mirror_bank
 
 .control
-save v(gate) v(diff) v(xinput.park) @save@
+save v(gate) v(plate) v(diff) v(xinput.park) @save@
 tran 100u $&stop 0 $&longest
 let after = end + 4m
 meas tran diff_start find v(diff) at=$&start
 meas tran diff_end find v(diff) at=$&end
 meas tran diff_step find v(diff) at=$&after
 meas tran gate_end find v(gate) at=$&end
+meas tran plate_end find v(plate) at=$&end
 meas tran park_end find v(xinput.park) at=$&end
 @measure@
 let drift_n = abs(diff_end - diff_start) / abs(diff_step - diff_end)

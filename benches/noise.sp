@@ -21,6 +21,12 @@ setplot noise2
 let force_rms_n = inoise_total
 let output_rms_v = onoise_total
 print force_rms_n output_rms_v
+
+* PLATE over the same band, the driver's own share of the estimate
+noise v(xbench.plate) vforce dec 20 1 100
+setplot noise4
+let plate_rms_uv = 1e6 * onoise_total
+print plate_rms_uv
 rusage time
 .endc
 .end

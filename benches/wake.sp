@@ -27,7 +27,8 @@ let offset = v(xbench.xdut.offset)
 let leak = v(xbench.xdut.leak)
 let thr = v(xbench.xdut.thr)
 let refr = v(xbench.xdut.refr)
-write wake.raw v(spike) reset range v(force) v(vdd) diff nbias offset leak thr refr
+let plate = v(xbench.plate)
+write wake.raw v(spike) reset range v(force) v(vdd) diff nbias offset leak thr refr plate
 rusage time
 .endc
 .end

@@ -20,13 +20,14 @@ XMnpark park_sink nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28
 XMnpcas park park park_sink vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * FEEDBACK CAPACITORS
-* Units of about 0.26 pF, drawn as A B A in one row inside a ring of
+* Units of about 0.2 pF, drawn as A B A in one row inside a ring of
 * dummies, so both sections share a centroid. A: two units on diff in both
-* ranges, which sets the fine span of I_exc near 3.4 e-folds at tt.
-XCa1 gate diff sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
-XCa2 gate diff sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
+* ranges. With the plate driver's 0.53 V drive they set the fine span of
+* I_exc near 2.8 e-folds at every corner (schematic corner runs).
+XCa1 gate diff sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCa2 gate diff sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * B: one unit, its bottom plate switched by RANGE, so wide has 3/2 of the fine feedback
-XCb gate bottom sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
+XCb gate bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * RESET T-SWITCH
 * Under force diff rises, so no junction on the gate may sit on diff. The
@@ -46,8 +47,9 @@ XMrin reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * RANGE SWITCHES
 * Minimum length: their on-resistance is far below the impedance of one unit at
 * the loop's crossover, and small junctions keep the bottom plate light.
-* fine: bottom plate to vss
-XMfine bottom range_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Fine: bottom plate to park, the gate's own balance point, so that in fine
+* section B holds no charge that moves with the supply or the temperature.
+XMfine bottom range_b park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide: bottom plate to diff through a transmission gate
 XMwiden bottom range diff vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMwidep bottom range_b diff vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

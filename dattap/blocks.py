@@ -5,12 +5,13 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import model, ngspice, raw, taxel
+from . import hold, model, ngspice, raw, taxel
 from .spikes import rate, spike_times
 from .windows import pick, windows
 
@@ -31,7 +32,7 @@ EXC_V = 0.5  # V, exc in the level stage's sweep; the neuron holds it at 0.5 to 
 NEAR_LEAK = (1.5, 2.0, 2.5, 3.0, 4.0)  # times I_exc at 0 N in fine, to bracket the leak
 FINE_CHECK = (1.0, 2.0, 3.0, 4.0, 5.0)
 WIDE_CHECK = (2.0, 4.0, 8.0, 14.0, 20.0)
-PARALLEL = 4
+PARALLEL = 2
 # Above this the DC sweep's I_1 is below a picoampere and vin has almost no
 # pull. The level stage's floor holds I_exc under 0.1 uA at ff_hot.
 CEILING = 1e-6  # A
@@ -145,13 +146,126 @@ def input_stage(runner, vdd, biases):
     return jobs, shapes
 
 
-def read_input(path, levels, reads):
+def read_input(path, reads):
+    """Drive across the taxel at the end of the park, diff at each read, and
+    the off T-switch's conductance."""
     plot = one(path)
     time = plot["time"]
-    gate = float(np.interp(PARK - 0.1e-3, time, plot["gate"]))
+    parked = PARK - 0.1e-3
+    drive = float(np.interp(parked, time, plot["gate"]) - np.interp(parked, time, plot["plate"]))
     diff = np.interp(reads, time, plot["diff"])
     switch = abs(float(plot["i(vprobe_gate)"][-1])) / 10e-3
-    return gate, diff, switch
+    if drive <= 0:
+        raise BlockError(f"{Path(path).name}: the gate parks {-drive:.4g} V below PLATE")
+    return drive, diff, switch
+
+
+# PLATE DRIVER
+# The plate driver beside the parked input stage, in .dc sweeps of the supply
+# at each temperature, gives the zero's charges and the currents at rest.
+
+def temperatures(temp):
+    return sorted({*model.GRID_TEMP, temp - model.WARMING, temp, temp + model.WARMING})
+
+
+def wanted(vdd, temp):
+    """(supply, temperature) of every point the model reads."""
+    points = {(v, t) for v in model.GRID_VDD for t in model.GRID_TEMP}
+    points |= {(vdd, temp), (vdd + model.SUPPLY_STEP, temp)}
+    points |= {(vdd, temp - model.WARMING), (vdd, temp + model.WARMING)}
+    return sorted(points, key=lambda point: (point[1], point[0]))
+
+
+def _lines(netlist, cell):
+    try:
+        return hold.subcircuit(netlist, cell)
+    except hold.HoldError as error:
+        raise BlockError(str(error)) from None
+
+
+def inner_node(netlist, cell, instance, net):
+    """Path of a net inside one instance of a cell, which must name it."""
+    if not any(net in line.lower().split()[1:5] for line in _lines(netlist, cell)):
+        raise BlockError(f"the netlist's {cell} has no net named {net}")
+    return f"{instance}.{net}"
+
+
+def gate_charges(netlist):
+    """Charge vectors of the input stage's transistors whose gate is on the gate net."""
+    found = []
+    for line in _lines(netlist, "input_stage"):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[2].lower() != "gate":
+            continue
+        kind = hold.MOSFET.match(words[5].lower())
+        if not kind:
+            continue
+        # read_plate turns a pfet's qg into the charge on its gate, and no other kind
+        if kind.group(1) != "pfet_01v8":
+            raise BlockError(f"input_stage: {words[0]} on the gate net is not a pfet")
+        found.append(f"@m.xinput.{words[0].lower()}.msky130_fd_pr__pfet_01v8[qg]")
+    if not found:
+        raise BlockError("input_stage: no transistor has its gate on the gate net")
+    return found
+
+
+def plate_job(netlist, vdd, temp):
+    text = Path(netlist).read_text()
+    supplies = [v for v, _ in wanted(vdd, temp)]
+    subs = {"park": inner_node(text, "input_stage", "xinput", "park"),
+            "copy": inner_node(text, "plate_driver", "xplate", "copy"),
+            "charges": " ".join(gate_charges(text)),
+            "temperatures": " ".join(f"{t:g}" for t in temperatures(temp)),
+            "low": f"{min(supplies):.4f}", "high": f"{max(supplies) + 1e-3:.4f}",
+            "step": f"{model.SUPPLY_STEP:g}"}
+    return "benches/model/plate.sp", "plate", {"exc": EXC_V}, subs
+
+
+def read_plate(folder, job, vdd, temp):
+    """Every wanted point of the plate runs. ngspice reports a pfet's gate
+    charge with its sign turned, so the gate's own charge is minus the sum of
+    qg: in a .dc run of the input device alone at tt near its balance point,
+    qg fell 5.25 fC for a 10 mV gate rise at a cgg of 0.525 pF."""
+    subs = job[3]
+    plots = {t: one(Path(folder, f"plate_{t:g}.raw")) for t in temperatures(temp)}
+    points = []
+    for supply, temperature in wanted(vdd, temp):
+        plot = plots[temperature]
+        try:
+            sweep = plot["v-sweep"]
+            k = int(np.argmin(np.abs(sweep - supply)))
+            values = {"gate_v": plot["gate"][k], "park_v": plot[subs["park"]][k],
+                      "copy_v": plot[subs["copy"]][k], "plate_v": plot["plate"][k],
+                      "device_c": -sum(plot[name][k] for name in subs["charges"].split()),
+                      "rest_a": abs(plot["i(vexc)"][k]), "leak_v": plot["leak"][k],
+                      "thr_v": plot["thr"][k], "refr_v": plot["refr"][k]}
+        except raw.RawError as error:
+            raise BlockError(str(error)) from None
+        if abs(sweep[k] - supply) > 1e-6:
+            raise BlockError(f"plate_{temperature:g}: no point at {supply:g} V")
+        points.append(model.Point(vdd_v=round(supply, 6), temp_c=temperature,
+                                  **{name: float(v) for name, v in values.items()}))
+    return points
+
+
+def plate_figures(p):
+    """The plate driver's own figures at the corner, in V, mV and fC."""
+    start = model.point(p, p.vdd_v, p.temp_c)
+    up = model.point(p, p.vdd_v + model.SUPPLY_STEP, p.temp_c)
+    cold = model.point(p, p.vdd_v, p.temp_c - model.WARMING)
+    hot = model.point(p, p.vdd_v, p.temp_c + model.WARMING)
+    drive = lambda q: q.copy_v - q.plate_v
+    twin = lambda q: q.gate_v - q.copy_v
+    return {
+        "plate_v": start.plate_v,
+        "plate_drive_v": drive(start),
+        "plate_drive_mv_per_k": 1e3 * (drive(hot) - drive(cold)) / (2 * model.WARMING),
+        "plate_drive_mv_per_v": 1e3 * (drive(up) - drive(start)) / model.SUPPLY_STEP,
+        "twin_offset_mv": 1e3 * twin(start),
+        "twin_mv_per_v": 1e3 * (twin(up) - twin(start)) / model.SUPPLY_STEP,
+        "twin_mv_per_k": 1e3 * (twin(hot) - twin(cold)) / (2 * model.WARMING),
+        "device_charge_fc_per_k": 1e15 * (hot.device_c - cold.device_c) / (2 * model.WARMING),
+    }
 
 
 # LEVEL STAGE AND TRANSCONDUCTOR
@@ -208,12 +322,22 @@ def exc_table(diff, current, park, top_shift):
 
 # NEURON
 
-def neuron_jobs(biases, currents, stops, tag=""):
-    b = biases["fine"]
+@dataclass
+class NeuronRun:
+    current: float  # A
+    leak: float  # V, the neuron's biases
+    thr: float
+    refr: float
+    supply: float  # V
+    temperature: float  # C
+
+
+def neuron_jobs(runs, stops, tag=""):
     jobs = []
-    for k, (current, stop) in enumerate(zip(currents, stops)):
-        params = {"leak": b["leak"], "thr": b["thr"], "refr": b["refr"], "current": current}
-        jobs.append(("benches/model/neuron.sp", f"neuron{tag}_{k}", params, {"stop": f"{stop:.6g}"}))
+    for k, (run, stop) in enumerate(zip(runs, stops)):
+        params = {"leak": run.leak, "thr": run.thr, "refr": run.refr, "current": run.current}
+        subs = {"stop": f"{stop:.6g}", "supply": f"{run.supply:.6g}", "temperature": f"{run.temperature:g}"}
+        jobs.append(("benches/model/neuron.sp", f"neuron{tag}_{k}", params, subs))
     return jobs
 
 
@@ -376,17 +500,19 @@ def run_all(runner, corner, vdd, temp, pdk_root):
     folder = runner.folder
     biases = bias(runner, vdd)
     jobs, shapes = input_stage(runner, vdd, biases)
-    runner.many(jobs)
+    plate = plate_job(runner.netlist, vdd, temp)
+    runner.many(jobs + [plate])
+    points = read_plate(folder, plate, vdd, temp)
 
     inputs, checks, switch, drive = {}, {}, None, None
     for span in ("fine", "wide"):
         levels, reads = shapes[span]
-        gate, diff, conductance = read_input(folder / f"input_{span}.raw", levels, reads)
-        drive = gate if drive is None else drive
+        span_drive, diff, conductance = read_input(folder / f"input_{span}.raw", reads)
+        drive = span_drive if drive is None else drive
         switch = conductance
         shift = diff - diff[0]
-        feedback = taxel.charge(0.0, levels[-1], gate) / shift[-1]
-        expected = taxel.charge(0.0, levels, gate) / feedback
+        feedback = taxel.charge(0.0, levels[-1], span_drive) / shift[-1]
+        expected = taxel.charge(0.0, levels, span_drive) / feedback
         volts_per_newton = shift[-1] / levels[-1]
         checks[f"input_error_{span}_n"] = float(np.max(np.abs(expected - shift)) / volts_per_newton)
         inputs[span] = (feedback, diff[0], shift[-1])
@@ -410,8 +536,11 @@ def run_all(runner, corner, vdd, temp, pdk_root):
     mismatch = model.Mismatch(nut_nfet_v=biases["fine"]["nut_nfet_v"], nut_pfet_v=nut_pfet,
                               areas_um2=areas, mim_area_um2=mim_area, switch_s=switch,
                               **kit_mismatch(pdk_root))
-    partial = model.Parameters(corner, vdd, temp, drive, sections["fine"], sections["wide"],
-                               model.Neuron(1.0, 1.0, 0.0, 1.0), mismatch, 0.0)
+    common = {"corner": corner, "vdd_v": vdd, "temp_c": temp, "drive_v": drive,
+              "section_b_f": float(sections["wide"].feedback_f - sections["fine"].feedback_f),
+              "fine": sections["fine"], "wide": sections["wide"], "mismatch": mismatch,
+              "points": points}
+    partial = model.Parameters(**common, neuron=model.Neuron(1.0, 1.0, 0.0, 1.0), force_noise_n=0.0)
 
     # neuron at the currents the channel reaches
     rest = float(model.excitation(partial, 0.0, "fine"))
@@ -420,14 +549,26 @@ def run_all(runner, corner, vdd, temp, pdk_root):
     currents += [float(model.excitation(partial, f, "wide")) for f in WIDE_CHECK]
     checks["neuron_currents_over_ceiling"] = sum(c > CEILING for c in currents)
     currents = [c for c in currents if c <= CEILING]
+    b = biases["fine"]
+    runs = [NeuronRun(c, b["leak"], b["thr"], b["refr"], vdd, temp) for c in currents]
+
+    # Each point of the grid runs the neuron on its own biases at the model's
+    # I_exc at 5 N, since the neuron's own rate moves with temperature at
+    # equal input. With the law fitted at 27 C alone, the rates on the tt
+    # schematic came out up to 12 % low at 70 C and 8 % high at 0 C against
+    # the channel run at each point.
+    grid = [model.point(partial, v, t) for v in model.GRID_VDD for t in model.GRID_TEMP]
+    runs += [NeuronRun(model.excitation_at(partial, q), q.leak_v, q.thr_v, q.refr_v, q.vdd_v, q.temp_c)
+             for q in grid]
+
     leak_guess = 2.5 * rest
-    stops = [guess_stop(c, leak_guess) for c in currents]
-    rates, counts = neuron_runs(runner, biases, currents, stops)
-    neuron, neuron_error = fit_neuron(currents, rates, counts)
+    stops = [guess_stop(run.current, leak_guess) for run in runs]
+    rates, counts = neuron_runs(runner, runs, stops)
+    neuron, neuron_error = fit_neuron(currents, rates[:len(currents)], counts[:len(currents)])
+    spread_rates = rates[len(currents):]
 
     noise = force_noise(runner)
-    params = model.Parameters(corner, vdd, temp, drive, sections["fine"], sections["wide"],
-                              neuron, mismatch, noise)
+    params = model.Parameters(**common, neuron=neuron, force_noise_n=noise)
     model.save(params, folder / "params.json")
     params = model.load(folder / "params.json")
 
@@ -459,19 +600,24 @@ def run_all(runner, corner, vdd, temp, pdk_root):
         "slope_sigma_mean": model.sigma_over_mean(spread["fine_slope_hz_per_n"]),
         "rate_noise_5n_hz": noise * slope_at_5n,
         "neuron_fit_error_pct": 100 * neuron_error,
+        "model_zero_supply_n": model.zero_supply(params),
+        "model_zero_temperature_n_per_k": model.zero_temperature(params),
+        "model_curve_spread": model.curve_spread(spread_rates),
+        "drive_v": params.drive_v,
+        **plate_figures(params),
         **checks,
     }
 
 
-def neuron_runs(runner, biases, currents, stops):
-    """Rate at each current, NaN where five spikes never come, and the spikes
-    counted in each current's last run."""
-    rates = [math.nan] * len(currents)
-    counts = [0] * len(currents)
-    pending = list(range(len(currents)))
+def neuron_runs(runner, runs, stops):
+    """Rate of each run, NaN where five spikes never come, and the spikes
+    counted in each run's last try."""
+    rates = [math.nan] * len(runs)
+    counts = [0] * len(runs)
+    pending = list(range(len(runs)))
     tag = ""
     while pending:
-        jobs = neuron_jobs(biases, [currents[k] for k in pending], [stops[k] for k in pending], tag)
+        jobs = neuron_jobs([runs[k] for k in pending], [stops[k] for k in pending], tag)
         runner.many(jobs)
         again = []
         for job, k in zip(jobs, pending):

@@ -82,10 +82,11 @@ def one_net(names, pattern):
     return matching[0]
 
 
-def measure(text, cell="dattap", gate="taxel"):
+def measure(text, cell="dattap", gate="taxel", plate="plate"):
     ports, body = subcircuit(text, cell)
-    if gate not in ports:
-        raise NetlistError(f"{cell} has no port {gate}")
+    for port in (gate, plate):
+        if port not in ports:
+            raise NetlistError(f"{cell} has no port {port}")
     names = nets(body) | set(ports)
     found = couplings(body)
     spike = one_net(names, r"spike")
@@ -94,13 +95,15 @@ def measure(text, cell="dattap", gate="taxel"):
         "spike_gate_ff": 1e15 * found.get(frozenset((spike, gate)), 0.0),
         "spike_b_gate_ff": 1e15 * found.get(frozenset((spike_b, gate)), 0.0),
         "gate_total_ff": 1e15 * sum(c for pair, c in found.items() if gate in pair),
+        "spike_plate_ff": 1e15 * found.get(frozenset((spike, plate)), 0.0),
+        "spike_b_plate_ff": 1e15 * found.get(frozenset((spike_b, plate)), 0.0),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m dattap.coupling",
-        description="Print the extracted capacitance from SPIKE and its inverse to the gate net.")
+        description="Print the extracted capacitance from SPIKE and its inverse to the gate and plate nets.")
     parser.add_argument("netlist", nargs="?", help="default: $SIGNOFF_NETLIST")
     args = parser.parse_args(argv)
     path = args.netlist or os.environ.get("SIGNOFF_NETLIST")

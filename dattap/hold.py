@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,7 @@ GRIP = Level("3n_2s", 3.0, 0, 2.0)
 LEVELS = HELD + (GRIP,)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 MOSFET = re.compile(r"sky130_fd_pr__([np]fet_01v8)$")
+PARALLEL = 2  # ngspice runs at once
 
 
 class HoldError(Exception):
@@ -153,7 +155,7 @@ def figures(log, level, found=()):
         values[name] = float(text)
     needed = ["drift_n", "gate_park_mv"]
     if found:
-        needed += ["gate_end"] + [f"probe{k}" for k in range(len(found))]
+        needed += ["gate_end", "plate_end"] + [f"probe{k}" for k in range(len(found))]
     missing = [name for name in needed if name not in values]
     if missing:
         raise HoldError(f"no {', '.join(missing)} in the log")
@@ -165,7 +167,8 @@ def figures(log, level, found=()):
     if not found or level != GRIP:
         return result
     # the gate's whole current, from the charge that diff lost: C_fb dV = dC dF drive
-    charge = values["drift_n"] * taxel.charge(level.force, level.force + 1, values["gate_end"])
+    drive = values["gate_end"] - values["plate_end"]
+    charge = values["drift_n"] * taxel.charge(level.force, level.force + 1, drive)
     result["gate_current_fa"] = 1e15 * charge / level.hold
     for group in dict.fromkeys(p.group for p in found):
         result[group] = 1e15 * sum(abs(values[f"probe{k}"]) for k, p in enumerate(found)
@@ -179,6 +182,13 @@ def worst(drifts):
         raise HoldError("no drift to compare")
     name = max(drifts, key=lambda key: drifts[key])
     return name, drifts[name]
+
+
+def simulate(folder, name):
+    """Run folder/name.sp in ngspice into name.log and give its exit code."""
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT).returncode
 
 
 # COMMAND LINE
@@ -213,22 +223,22 @@ def main(argv=None):
         return 1
 
     # LEVELS SIDE BY SIDE
-    runs = []
+    # The grip is the longest run, so it starts first and the short levels
+    # share the other slot.
     for level, source in jobs:
-        path = folder / f"hold_{level.name}.sp"
-        path.write_text(source)
-        log = open(folder / f"hold_{level.name}.log", "w")
-        runs.append((level, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
-                                             stdout=log, stderr=subprocess.STDOUT), log))
+        (folder / f"hold_{level.name}.sp").write_text(source)
+    order = sorted(LEVELS, key=lambda level: -level.hold)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        names = [f"hold_{level.name}" for level in order]
+        codes = dict(zip(names, pool.map(lambda name: simulate(folder, name), names)))
 
     result, status = {}, 0
-    for level, process, log in runs:
-        process.wait()
-        log.close()
+    for level in LEVELS:
         text = (folder / f"hold_{level.name}.log").read_text(errors="replace")
         try:
-            if process.returncode != 0:
-                raise HoldError(f"ngspice exited with {process.returncode}")
+            code = codes[f"hold_{level.name}"]
+            if code != 0:
+                raise HoldError(f"ngspice exited with {code}")
             result.update(figures(text, level, found))
         except HoldError as error:
             print(f"hold: {level.name}: {error}; see {folder / f'hold_{level.name}.log'}", file=sys.stderr)

@@ -47,15 +47,34 @@ class Mismatch:
 
 
 @dataclass
+class Point:
+    """The parked channel at one supply and temperature, fine range, 0 N."""
+
+    vdd_v: float
+    temp_c: float
+    gate_v: float  # the gate's balance point
+    park_v: float
+    copy_v: float  # the plate driver's twin
+    plate_v: float
+    device_c: float  # the input device's own gate charge
+    rest_a: float  # I_exc
+    leak_v: float  # the neuron's biases
+    thr_v: float
+    refr_v: float
+
+
+@dataclass
 class Parameters:
     corner: str
     vdd_v: float
     temp_c: float
-    drive_v: float  # parked gate voltage over the taxel's driven plate
+    drive_v: float  # parked gate voltage over PLATE
+    section_b_f: float  # B's unit, on park in fine
     fine: Section
     wide: Section
     neuron: Neuron
     mismatch: Mismatch
+    points: list  # Point at the corner and around it, and on the supply and temperature grid
     force_noise_n: float  # rms over 1 to 100 Hz, an estimate from .noise
 
     def section(self, span):
@@ -65,7 +84,9 @@ class Parameters:
 
 
 POSITIVE = {"feedback_f", "leak_a", "charge_c", "avt_nfet_vum", "avt_pfet_vum",
-            "mim_per_um", "nut_nfet_v", "nut_pfet_v", "mim_area_um2", "vdd_v", "drive_v"}
+            "mim_per_um", "nut_nfet_v", "nut_pfet_v", "mim_area_um2", "vdd_v", "drive_v",
+            "section_b_f", "rest_a"}
+TABLES = {"fine": Section, "wide": Section, "neuron": Neuron, "mismatch": Mismatch}
 
 
 def _build(kind, data, where):
@@ -112,15 +133,18 @@ def from_dict(data):
     if not isinstance(data, dict):
         raise ParameterError("parameters: expected a table")
     data = dict(data)
-    for key, kind in (("fine", Section), ("wide", Section), ("neuron", Neuron),
-                      ("mismatch", Mismatch)):
+    for key, kind in TABLES.items():
         if key not in data:
             raise ParameterError(f"parameters: missing '{key}'")
         data[key] = _build(kind, data[key], key)
-    fields = {k: v for k, v in data.items() if k not in ("fine", "wide", "neuron", "mismatch")}
+    if "points" not in data:
+        raise ParameterError("parameters: missing 'points'")
+    if not isinstance(data["points"], list) or not data["points"]:
+        raise ParameterError("points: expected a list of operating points")
+    data["points"] = [_build(Point, q, f"points[{k}]") for k, q in enumerate(data["points"])]
+    fields = {k: v for k, v in data.items() if k not in TABLES and k != "points"}
     plain = _build(_Plain, fields, "parameters")
-    return Parameters(fine=data["fine"], wide=data["wide"], neuron=data["neuron"],
-                      mismatch=data["mismatch"], **asdict(plain))
+    return Parameters(**asdict(plain), **{key: data[key] for key in (*TABLES, "points")})
 
 
 @dataclass
@@ -129,6 +153,7 @@ class _Plain:
     vdd_v: float
     temp_c: float
     drive_v: float
+    section_b_f: float
     force_noise_n: float
 
 
@@ -334,6 +359,73 @@ def hold_drift(p, park_offset_v, seconds=0.1):
     """Newtons of charge that the T-switch leaks off the gate over `seconds` at 0 N."""
     charge_per_newton = taxel.slope(0.0) * p.drive_v
     return np.abs(p.mismatch.switch_s * park_offset_v) * seconds / charge_per_newton
+
+
+# SUPPLY AND TEMPERATURE
+
+GRID_VDD = (1.62, 1.8, 1.98)  # V, the curve's spread
+GRID_TEMP = (0.0, 27.0, 70.0)  # C
+SUPPLY_STEP = 0.01  # V
+WARMING = 5.0  # K, each side of the corner's temperature
+KELVIN = 273.15
+
+
+def point(p, vdd, temp):
+    found = [q for q in p.points if abs(q.vdd_v - vdd) < 1e-6 and abs(q.temp_c - temp) < 1e-6]
+    if len(found) != 1:
+        raise ParameterError(f"points: {len(found)} at {vdd:g} V and {temp:g} C, expected one")
+    return found[0]
+
+
+def gate_charge(p, q):
+    """Charge on the gate other than section A's: the taxel at 0 N to PLATE,
+    section B to park, and the input device's own gate charge."""
+    return (taxel.capacitance(0.0) * (q.gate_v - q.plate_v)
+            + p.section_b_f * (q.gate_v - q.park_v) + q.device_c)
+
+
+def zero_shift(p, q, start):
+    """Newtons that a parked channel at 0 N in fine reads after moving from
+    start to q, positive where it reads as a press."""
+    return float((gate_charge(p, q) - gate_charge(p, start)) / (taxel.slope(0.0) * p.drive_v))
+
+
+def zero_supply(p):
+    """Shift after a supply step of SUPPLY_STEP up from the corner."""
+    start = point(p, p.vdd_v, p.temp_c)
+    return zero_shift(p, point(p, p.vdd_v + SUPPLY_STEP, p.temp_c), start)
+
+
+def zero_temperature(p):
+    """Shift per kelvin over WARMING either side of the corner."""
+    cold = point(p, p.vdd_v, p.temp_c - WARMING)
+    hot = point(p, p.vdd_v, p.temp_c + WARMING)
+    return zero_shift(p, hot, cold) / (2 * WARMING)
+
+
+def excitation_at(p, q, force=5.0):
+    """I_exc in fine at q, a point of the corner's process. The diff shift
+    follows the drive, the level stage's e-folds go as 1/T, and I_exc at rest
+    follows its block run."""
+    s = p.fine
+    start = point(p, p.vdd_v, p.temp_c)
+    drive = (q.gate_v - q.plate_v) / (start.gate_v - start.plate_v)
+    shift = diff_shift(p, force, "fine") * drive
+    if shift < s.exc_shift_v[0]:
+        raise ParameterError("fine: diff shift below the level stage's sweep")
+    rest = np.interp(0.0, s.exc_shift_v, s.exc_log_a)
+    rise = (np.interp(shift, s.exc_shift_v, s.exc_log_a) - rest) * (p.temp_c + KELVIN) / (q.temp_c + KELVIN)
+    return math.exp(rest + rise) * q.rest_a / start.rest_a
+
+
+def curve_spread(rates):
+    """Highest over lowest of the rates at the grid's points."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.size != len(GRID_VDD) * len(GRID_TEMP):
+        raise ParameterError(f"spread: {rates.size} rates for {len(GRID_VDD) * len(GRID_TEMP)} points")
+    if not np.all(np.isfinite(rates) & (rates > 0)):
+        raise ParameterError("spread: no rate at some point of the grid")
+    return float(rates.max() / rates.min())
 
 
 # YIELD

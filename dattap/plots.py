@@ -1,5 +1,6 @@
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -126,15 +127,68 @@ def mismatch(record, out):
     plt.close(figure)
 
 
+# RATE OVER SUPPLY AND TEMPERATURE
+
+SPREAD_RATE = re.compile(r"^rate_(\d+(?:p\d+)?)v_(m?\d+(?:p\d+)?)c_hz = (\S+)$", re.M)
+SPREAD_FIGURE = re.compile(r"^curve_spread = (\S+)$", re.M)
+
+
+def number(text):
+    return float(text.replace("m", "-").replace("p", "."))
+
+
+def spread_points(log):
+    """Rate at 5 N by supply and temperature, and curve_spread, from the spread bench's output."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise PlotError(f"{log}: {error.strerror}") from None
+    points = {(number(v), number(t)): float(hz) for v, t, hz in SPREAD_RATE.findall(text)}
+    figure = SPREAD_FIGURE.findall(text)
+    supplies = sorted({v for v, _ in points})
+    temperatures = sorted({t for _, t in points})
+    if len(figure) != 1 or len(points) != len(supplies) * len(temperatures) or len(points) < 4:
+        raise PlotError(f"{log}: {len(points)} rates and {len(figure)} curve_spread lines, "
+                        "not a whole supply and temperature grid")
+    return points, supplies, temperatures, float(figure[0])
+
+
+def spread(log, out, caption):
+    points, supplies, temperatures, ratio = spread_points(log)
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for vdd, colour in zip(supplies, ("tab:green", "tab:blue", "tab:red")):
+        axis.plot(temperatures, [points[vdd, t] for t in temperatures], "o-", color=colour,
+                  label=f"{vdd:g} V")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("rate at 5 N, fine (Hz)")
+    axis.set_ylim(0, 1.15 * max(points.values()))
+    axis.set_title(f"greatest over least rate {ratio:.3g}", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dattap.plots")
-    parser.add_argument("--sweep", required=True)
-    parser.add_argument("--yield-record", required=True)
-    parser.add_argument("--wake", required=True, help="wake.raw of the wake bench")
+    parser.add_argument("--sweep")
+    parser.add_argument("--yield-record")
+    parser.add_argument("--wake", help="wake.raw of the wake bench")
+    parser.add_argument("--spread", help="output of the spread bench, drawn alone")
+    parser.add_argument("--caption", help="the run that made the spread bench's output")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    if args.spread and not args.caption:
+        parser.error("--spread needs --caption")
+    if not args.spread and not (args.sweep and args.yield_record and args.wake):
+        parser.error("give --sweep, --yield-record and --wake, or --spread")
     try:
+        if args.spread:
+            spread(args.spread, out / "spread.png", args.caption)
+            return 0
         transfer(args.sweep, out / "transfer.png")
         mismatch(args.yield_record, out / "mismatch.png")
         wake(args.wake, out / "wake.png")

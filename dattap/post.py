@@ -11,7 +11,7 @@ from .windows import TOLERANCE, pick, segments, windows
 
 WIDE_LEVELS = [float(f) for f in range(0, 22, 2)]
 SETTLED_FROM = 10.0  # N, wide levels whose windows are held settled
-BIASES = ("nbias", "offset", "leak", "thr", "refr")
+BIASES = ("nbias", "offset", "leak", "thr", "refr", "plate")
 PARK_LIMIT = 0.1  # N
 STROBE = 100e-6  # s, bias read this long before a spike
 QUIET = 0.1  # s, unloaded window after a loaded park
@@ -229,12 +229,16 @@ def wide(report, path, park=None):
     try:
         late = {level: late_rate(times, picked[level]) for level in needed}
     except (KeyError, TooFewSpikes) as reason:
-        for name in ("settled_step_min_hz", "settled_step_min_at_n"):
+        for name in ("settled_step_min_hz", "settled_step_min_at_n", "top_step_pct"):
             report.miss(name, f"a window at 10 N or above has no late rate: {reason}")
     else:
         low, step = least([(level, late[level + 2] - late[level]) for level in needed[:-1]])
         report.add("settled_step_min_hz", step)
         report.add("settled_step_min_at_n", low)
+
+        # Near the refractory limit the top step is a small part of the rate
+        top = needed[-1]
+        report.add("top_step_pct", 100 * (late[top] - late[top - 2]) / late[top - 2])
 
     shared = shared_release(picked)
     lacking = [f"{level:g} N" for level in WIDE_LEVELS if rates.get(level) is None]
@@ -271,6 +275,28 @@ def idle(report, path, park=None):
 
 def quiet(report, path, park=None):
     count_spikes(report, path, 2.0)
+
+
+def onset(report, path, park=None):
+    """Force at the first spike after the one release, read on the press."""
+    plot = transient(path)
+    time = plot["time"]
+    found = segments(time, plot["reset"], plot["vdd"])
+    if len(found) != 1:
+        report.miss("onset_force_n", f"{len(found)} releases, the press needs exactly one")
+        return
+    release = found[0].release
+    if at(time, plot["range"], release) > at(time, plot["vdd"], release) / 2:
+        report.miss("onset_force_n", "the press is in the wide range, not in fine")
+        return
+    times = spike_times(time, plot["spike"], plot["vdd"])
+    later = times[times > release]
+    if later.size == 0:
+        report.miss("onset_force_n", f"no spike by {time[-1]:.6g} s, "
+                                     f"{at(time, plot['force'], time[-1]):.4g} N")
+        return
+    report.add("onset_force_n", at(time, plot["force"], later[0]))
+    report.add("onset_since_release_ms", 1e3 * (later[0] - release))
 
 
 def interval_power(report, name, plot, times, window):
@@ -514,9 +540,10 @@ BENCHES = {
     "fine": (fine, level_figures((0.5, 5.0)) + ["slope_hz_per_n"]),
     "wide": (wide, level_figures(WIDE_LEVELS) + ["step_min_hz", "step_min_at_n", "power_20n_uw"]
              + [f"settle_{tag(level)}n_pct" for level in WIDE_LEVELS if level > 0] + ["settle_error_pct"]
-             + ["settled_step_min_hz", "settled_step_min_at_n"]),
+             + ["settled_step_min_hz", "settled_step_min_at_n", "top_step_pct"]),
     "idle": (idle, ["fine_spikes", "wide_spikes"]),
     "quiet": (quiet, ["fine_spikes", "wide_spikes"]),
+    "onset": (onset, ["onset_force_n", "onset_since_release_ms"]),
     "power": (power, level_figures((5.0,)) + ["total_uw"]),
     "park_loaded": (park_loaded, ["fine_power_uw", "wide_power_uw", "unloaded_power_uw",
                                   "fine_spikes", "wide_spikes", "fine_shift_mv", "wide_shift_mv",

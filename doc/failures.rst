@@ -868,3 +868,80 @@ Fix
    twice the rate that its cycle counts assume (a hand run), and ``signoff
    sim`` of the function bench at ff_hot reads 2181.3 Hz at 5 N and park
    errors of 2.2e-4 and 4.5e-4 N, as before.
+
+Plate drive shifted by the supply through the body effect
+---------------------------------------------------------
+
+Symptom
+   With the level shifter's NMOS on the substrate, body on vss, the drive
+   from copy to PLATE moved by 1.4 to 1.6 mV for each 10 mV of supply at
+   the three corners, which reads as about 0.25 N at 0 N. Every
+   combination that kept the drive near 0.5 V and flat in temperature
+   needed an NMOS V_GS floating on a node that follows VDD (scratch scans
+   of the driver alone, schematic).
+
+Cause
+   The NMOS's source sits at copy, some 0.9 V below VDD, so its
+   source-to-body voltage follows the supply one to one, and in weak
+   inversion its V_GS rises by n - 1, about 0.2, of that.
+
+Fix
+   The four NMOS fingers sit in an isolated p-well inside deep n-well, their
+   body on their source. The drive then moves 0.04 to 0.12 mV for 10 mV of
+   supply (plate driver block run of the model bench, schematic).
+
+Plate noise from the shared nbias line
+--------------------------------------
+
+Symptom
+   The first plate driver, whose level shifter took 10 nA from four IREF
+   units, put 58 to 61 uV rms over 1 to 100 Hz on PLATE (noise bench,
+   schematic), above the 50 uV budget. The nbias diode's flicker noise was
+   the largest share.
+
+Cause
+   The twin's current was the difference of the nbias sinks under copy and
+   the IREF source above the shifter, so a one per cent move of nbias moved
+   the twin's current three per cent and PLATE by five times n U_T times it,
+   where the gate moves by one.
+
+Fix
+   Two copies of the twin mirror the shifter's current, so every current in
+   the driver follows nbias as the input stage's does, and the plate sink is
+   four times the area of an nbias unit. PLATE then carries 30.2 to 30.7 uV
+   over the same band (noise bench, schematic), the supply coefficient fell
+   from 0.21 to 0.05 mV per 10 mV at tt, and the four IREF units went.
+
+First spike on a slow press
+---------------------------
+
+Symptom
+   The project row onset_force asks for the first spike by 1 N on a press of
+   5 N/s from a park at 0 N in fine. The channel as built gives its first
+   spike at 1.50, 1.68 and 1.25 N at tt, ss_cold and ff_hot on the
+   schematic, and at 1.78, 1.96 and 1.58 N on the extraction (onset bench,
+   signoff sim, working tree before the commit that added it).
+
+Cause
+   I_exc starts at the idle ratio r times the leak and grows by the span of
+   I_exc, s e-folds over 4.5 N, so the membrane charges only from
+   F = 4.5 ln(1 / r) / s on, and a little more force goes by while it does.
+   The idle_ratio_fine row holds r at 0.5 or less, and the exc_span row
+   holds s at 3 or less, so F stays above 1.04 N before the membrane's own
+   charge. A first spike by 1 N needs r near 0.6, or a span above 3.
+
+Attempts
+   1. The channel as built, r near 0.42 and s near 2.8: the figures above.
+   2. The transconductor 52 um wide, r 0.48 to 0.55 (review run
+      ``make review-onset_ratio``, schematic): 1.30, 1.46 and 1.04 N.
+   3. r as in attempt 2 and feedback units of 9.2 um, s 3.24 to 3.32, over
+      the exc_span row (``make review-onset_span``, schematic): 1.14, 1.28
+      and 0.91 N. With r 0.59 to 0.67 in place (``make
+      review-onset_ratio_high``, schematic) the first spike comes at 1.01 and
+      0.72 N at tt and ff_hot, and at ss_cold the channel fires 26 ms after
+      its release at 0.12 N, which the idle rows would not allow.
+
+Fix
+   None within the held rows. onset_force stays in signoff/pending as out of
+   reach with its best figures, and the datasheet gives the first spike's
+   force at each corner.

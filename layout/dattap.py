@@ -47,7 +47,8 @@ def read(name):
     return cell, pins, tracks
 
 
-parts = {name: read(name) for name in ("input_stage", "level_stage", "transconductor", "mirror_bank", "neuron")}
+parts = {name: read(name) for name in ("input_stage", "level_stage", "transconductor", "mirror_bank", "neuron",
+                                       "plate_driver")}
 
 
 def size(name):
@@ -112,7 +113,7 @@ def inside(*areas, margin=0.5):
 # FLOORPLAN
 # Top row: input stage, gate on the left edge, and the mirror bank flipped so
 # range faces up and the bias outputs face down. Bottom row: level stage,
-# transconductor and neuron under a channel of met2 tracks.
+# transconductor, plate driver and neuron under a channel of met2 tracks.
 NETS = ["nbias", "offset", "vdd", "iref", "leak", "thr", "refr"]
 row_top = size("neuron").height()
 mirror_bottom = kit.snap(row_top + 2 * CLEAR + (len(NETS) - 1) * PITCH + 0.4)
@@ -122,16 +123,22 @@ top_edge = mirror_bottom + size("mirror_bank").height()
 left = 1.0
 inputs = place("input_stage", left, top_edge - size("input_stage").height())
 mirror = place("mirror_bank", inputs.box.right + GAP, mirror_bottom, flip=True)
-neuron = place("neuron", mirror.box.right - size("neuron").width(), 0.0)
 level = place("level_stage", left, row_top - size("level_stage").height())
 
 # exc leaves the transconductor straight at the neuron's exc pin
 gm_cell, gm_pins, _ = parts["transconductor"]
-gm_bottom = neuron.pins["exc"].center().y - (gm_pins["exc"].center().y - gm_cell.dbbox().bottom)
-gm = place("transconductor", level.box.right + 5.0, gm_bottom)
+neuron_cell, neuron_pins, _ = parts["neuron"]
+exc_y = neuron_pins["exc"].center().y - neuron_cell.dbbox().bottom
+gm = place("transconductor", level.box.right + 5.0, exc_y - (gm_pins["exc"].center().y - gm_cell.dbbox().bottom))
+
+# The plate driver sits under exc, its plate pin on the bottom edge. The
+# neuron moves right where the driver and the neuron's bias drops need it.
+driver = place("plate_driver", gm.box.right + CLEAR, 0.0)
+neuron_left = max(mirror.box.right - size("neuron").width(), driver.box.right + CLEAR + 1.5 + 3 * PITCH)
+neuron = place("neuron", neuron_left, 0.0)
 
 edge_top = top_edge + 3.0
-edge_right = mirror.box.right + MARGIN
+edge_right = max(mirror.box.right, neuron.box.right) + MARGIN
 taps = {net: [] for net in NETS}   # x of every drop onto a channel track
 
 # TAXEL
@@ -217,6 +224,22 @@ down(area.center().x, channel["vdd"], area.center().y)
 via(area.center().x, channel["vdd"])
 taps["vdd"].append(area.center().x)
 
+# PLATE DRIVER
+# vdd and nbias rise on met3 to the channel, stepping aside above the driver
+# where the mirror bank's drops come down. PLATE is as sensitive as the gate,
+# so its port is the driver's own pin on the bottom edge, with no wire, far
+# from every digital line.
+y = driver.box.top + 1.0
+for net in ("vdd", "nbias"):
+    area = driver.pins[net]
+    x = free(area.center().x, y, channel[net], area.center().x - 4.0, area.center().x + 4.0)
+    down(area.center().x, area.center().y, y)
+    wire("met3", area.center().x, y, x, y, 0.5)
+    down(x, y, channel[net])
+    via(x, channel[net])
+    taps[net].append(x)
+kit.port(top, "plate", "met4", driver.pins["plate"])
+
 # SPIKE
 area = neuron.pins["spike"]
 across(area.right - 0.5, edge_right - 0.2, area.center().y)
@@ -241,8 +264,8 @@ kit.rect(top, "met1", kit.box(x - 0.5, level.box.top - inner, x + 0.5, inputs.bo
 x = neuron.box.center().x
 kit.rect(top, "met1", kit.box(x - 0.5, neuron.box.top - inner, x + 0.5, mirror.box.bottom + inner))
 y = gm.box.bottom + 1.0
-kit.rect(top, "met1", kit.box(level.box.right - inner, y - 0.5, gm.box.left + inner, y + 0.5))
-kit.rect(top, "met1", kit.box(gm.box.right - inner, y - 0.5, neuron.box.left + inner, y + 0.5))
+for west, east in ((level, gm), (gm, driver), (driver, neuron)):
+    kit.rect(top, "met1", kit.box(west.box.right - inner, y - 0.5, east.box.left + inner, y + 0.5))
 y = level.box.bottom + 4.0
 kit.port(top, "vss", "met1", kit.box(0.0, y - 0.5, level.box.left + inner, y + 0.5))
 

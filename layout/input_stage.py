@@ -51,7 +51,7 @@ def jumper(x, lower, upper):
 
 
 # FEEDBACK ARRAY, A B A INSIDE A RING OF DUMMIES
-UNIT = 11.35
+UNIT = 10.0
 GAP = 1.6
 CHANNEL = 2.2   # gap above the middle row, room for the plate taps
 PITCH = UNIT + GAP
@@ -221,7 +221,7 @@ x_n = dwell.outer.right + kit.WELL + 1.6
 x_link = (dwell.outer.right + kit.WELL + x_n - 0.125) / 2
 n_inverter = kit.mosfet_row(cell, "nfet", 0.42, 0.15, [("reset_b", "reset", "vss"), ("vss", "range", "range_b")],
                             x=x_n, y=y_inverter)
-n_switch = kit.mosfet_row(cell, "nfet", 1, 0.15, [("vss", "range_b", "bottom"), ("bottom", "range", "diff")],
+n_switch = kit.mosfet_row(cell, "nfet", 1, 0.15, [("park", "range_b", "bottom"), ("bottom", "range", "diff")],
                           x=x_n, y=y_switch)
 
 # gates shared by the p and n rows
@@ -252,6 +252,17 @@ jumper(x_range_b, n_inverter.track("range_b"), n_switch.track("range_b"))
 extend(n_switch.track("range"), x_range)
 jumper(x_range, n_inverter.track("range"), n_switch.track("range"))
 
+# park from the clamp to the fine switch, up beside the array and over the
+# inverters' well, clear of the reset and range lines
+park = clamp.track("park")
+park_x, switch_x = kit.snap(park.center().x), kit.snap(n_switch.track("park").left + 0.165)
+park_y = kit.snap(n_switch.box.top + 1.3)
+kit.via_stack(cell, park_x, park.center().y, "met2", "met3")
+kit.via_stack(cell, switch_x, n_switch.track("park").center().y, "met2", "met3")
+wire("met3", park_x, park.center().y, park_x, park_y, 0.5)
+wire("met3", park_x, park_y, switch_x, park_y, 0.5)
+wire("met3", switch_x, park_y, switch_x, n_switch.track("park").center().y, 0.5)
+
 # reset_b down to the T-switch
 extend(p_inverter.track("reset_b"), x_reset - 0.2)
 wire("met2", x_reset, reset_bar.center().y, x_reset, p_inverter.track("reset_b").center().y)
@@ -276,8 +287,7 @@ bounds = cell.dbbox()
 outline = db.DBox(*(round(value, 2) for value in (bounds.left - 0.005, bounds.bottom - 0.005,
                                                   bounds.right + 0.005, bounds.top + 0.005)))
 substrate = kit.tap_ring(cell, outline, "p", margin=0.8)
-for track in (n_inverter.track("vss"), n_switch.track("vss")):
-    kit.tie(cell, track, substrate, sides=("right",))
+kit.tie(cell, n_inverter.track("vss"), substrate, sides=("right",))
 middle_x = nring.outer.center().x
 kit.rect(cell, "met1", kit.box(middle_x - 2, substrate.sides["bottom"].top, middle_x + 2, nring.outer.bottom))
 

@@ -6,6 +6,7 @@ LAYOUT_CELLS += level_stage
 LAYOUT_CELLS += input_stage
 LAYOUT_CELLS += mirror_bank
 LAYOUT_CELLS += neuron
+LAYOUT_CELLS += plate_driver
 LEAF_CELLS := $(LAYOUT_CELLS)
 
 # TOP

@@ -3,7 +3,7 @@ import pytest
 from dattap import coupling
 
 NETLIST = """* extracted
-.subckt dattap vdd vss taxel iref reset range spike
+.subckt dattap vdd vss taxel plate iref reset range spike
 Xn1 spike xneuron_spike_b vdd vss inv
 C1 taxel spike 0.012f
 C2 xneuron_spike_b taxel 3e-18
@@ -11,6 +11,9 @@ C3 spike
 + taxel 0.004fF
 C4 taxel vss 40f
 C5 taxel xinput_diff 0.025p
+C6 plate spike 0.007f
+C7 xneuron_spike_b plate 0.005f
+C8 plate vss 2p
 .ends dattap
 """
 
@@ -20,6 +23,19 @@ def test_known_couplings():
     assert figures["spike_gate_ff"] == pytest.approx(0.016)
     assert figures["spike_b_gate_ff"] == pytest.approx(0.003)
     assert figures["gate_total_ff"] == pytest.approx(0.016 + 0.003 + 40 + 25)
+
+
+def test_known_plate_couplings():
+    figures = coupling.measure(NETLIST)
+    assert figures["spike_plate_ff"] == pytest.approx(0.007)
+    assert figures["spike_b_plate_ff"] == pytest.approx(0.005)
+
+
+def test_plate_stays_out_of_the_gate_figures():
+    beside = NETLIST.replace("C6 plate spike", "C6 taxel spike")
+    figures = coupling.measure(beside)
+    assert figures["spike_plate_ff"] == 0
+    assert figures["spike_gate_ff"] == pytest.approx(0.023)
 
 
 def test_either_order_adds_up():
@@ -38,6 +54,12 @@ def test_values():
     assert coupling.value("0.3p") == pytest.approx(3e-13)
     with pytest.raises(coupling.NetlistError):
         coupling.value("1.5x")
+
+
+def test_missing_plate_port_fails():
+    without = NETLIST.replace("taxel plate iref", "taxel iref")
+    with pytest.raises(coupling.NetlistError, match="no port plate"):
+        coupling.measure(without)
 
 
 def test_missing_inverse_fails():
@@ -67,4 +89,7 @@ def test_prints_figures(tmp_path, capsys):
     path = tmp_path / "dattap.spice"
     path.write_text(NETLIST)
     assert coupling.main([str(path)]) == 0
-    assert "spike_gate_ff = 0.016" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "spike_gate_ff = 0.016" in out
+    assert "spike_plate_ff = 0.007" in out
+    assert "spike_b_plate_ff = 0.005" in out

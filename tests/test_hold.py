@@ -22,9 +22,9 @@ FOUND = [hold.Probe("a", "switch_junction_fa"), hold.Probe("b", "switch_channel_
          hold.Probe("e", "input_oxide_fa"), hold.Probe("f", "switch_junction_fa")]
 
 
-def log(drift=0.1, gate=1.0, probes=(-1.2e-15, 2e-18, 0.0, 3e-19, -4e-19, 0.0)):
+def log(drift=0.1, gate=1.0, plate=0.0, probes=(-1.2e-15, 2e-18, 0.0, 3e-19, -4e-19, 0.0)):
     lines = ["Circuit: hold", "diff_start          =  1.182400e+00",
-             f"gate_end            =  {gate:e}"]
+             f"gate_end            =  {gate:e}", f"plate_end           =  {plate:e}"]
     lines += [f"probe{k}              =  {value:e}" for k, value in enumerate(probes)]
     lines += [f"drift_n = {drift:e}", "gate_park_mv = -8.330000e-01",
               "Total analysis time (seconds) = 12.5", ""]
@@ -84,6 +84,9 @@ def test_grip_gate_current_from_the_charge():
     assert result["gate_current_fa"] == pytest.approx(1e15 * 0.1 * charge / 2, rel=1e-9)
     doubled = hold.figures(log(drift=0.1, gate=2.0), GRIP, FOUND)
     assert doubled["gate_current_fa"] == pytest.approx(2 * result["gate_current_fa"])
+    # the drive is the gate less the plate
+    plated = hold.figures(log(drift=0.1, gate=1.5, plate=1.0), GRIP, FOUND)
+    assert plated["gate_current_fa"] == pytest.approx(0.5 * result["gate_current_fa"])
 
 
 def test_broken_logs_fail():
@@ -99,6 +102,8 @@ def test_broken_logs_fail():
         hold.figures(log().split("drift_n")[0], FIVE, FOUND)
     with pytest.raises(hold.HoldError):
         hold.figures(log().replace("gate_park_mv", "gate_park"), FIVE, FOUND)
+    with pytest.raises(hold.HoldError):
+        hold.figures(log().replace("plate_end", "plate"), GRIP, FOUND)
 
 
 def test_worst_in_both_orders():

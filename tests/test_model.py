@@ -126,6 +126,86 @@ def test_monte_carlo_is_fixed_by_its_seed(p):
     assert 0 < model.sigma_over_mean(first["fine_slope_hz_per_n"]) < 0.2
 
 
+# ZERO OVER SUPPLY AND TEMPERATURE
+# 1 N at 0 N moves 22 fF at the fixture's 1 V drive, 22 fC.
+
+def moved(p, vdd, temp, **changes):
+    q = model.point(p, vdd, temp)
+    for name, value in changes.items():
+        setattr(q, name, getattr(q, name) + value)
+
+
+def test_zero_supply_reads_the_drive_across_the_taxel(p):
+    # gate up 10 mV, plate up 9 mV: 1 mV more on 2 pF
+    moved(p, 1.81, 27.0, gate_v=0.010, park_v=0.010, plate_v=0.009)
+    assert model.zero_supply(p) == pytest.approx(2e-15 / 22e-15, rel=1e-9)
+    moved(p, 1.81, 27.0, plate_v=0.002)
+    assert model.zero_supply(p) == pytest.approx(-2e-15 / 22e-15, rel=1e-9)
+
+
+def test_zero_supply_counts_section_b_and_the_device(p):
+    # park 2 mV under the gate on 0.25 pF, and 1 fC more on the device
+    moved(p, 1.81, 27.0, gate_v=0.010, plate_v=0.010, park_v=0.008, device_c=1e-15)
+    assert model.zero_supply(p) == pytest.approx(1.5e-15 / 22e-15, rel=1e-9)
+
+
+def test_zero_temperature_per_kelvin_in_either_direction(p):
+    # the drive falls 0.1 mV/K and the device gains 0.5 fC/K: -0.2 + 0.5 fC/K
+    moved(p, 1.8, 22.0, plate_v=-0.0005, device_c=-2.5e-15)
+    moved(p, 1.8, 32.0, plate_v=0.0005, device_c=2.5e-15)
+    assert model.zero_temperature(p) == pytest.approx(0.3e-15 / 22e-15, rel=1e-9)
+    moved(p, 1.8, 22.0, plate_v=0.001, device_c=5e-15)
+    moved(p, 1.8, 32.0, plate_v=-0.001, device_c=-5e-15)
+    assert model.zero_temperature(p) == pytest.approx(-0.3e-15 / 22e-15, rel=1e-9)
+
+
+def test_a_missing_point_fails(p):
+    p.points = [q for q in p.points if q.vdd_v != 1.81 and q.temp_c != 32.0]
+    with pytest.raises(model.ParameterError, match="0 at 1.81 V and 27 C"):
+        model.zero_supply(p)
+    with pytest.raises(model.ParameterError, match="0 at 1.8 V and 32 C"):
+        model.zero_temperature(p)
+
+
+# CURVE OVER SUPPLY AND TEMPERATURE
+# At 5 N the fine diff shift is 440 fF tanh(1/4) at 1 V over 0.5 pF, one
+# e-fold per 50 mV above 10 pA at 27 C.
+
+SHIFT_5N = 440e-15 * math.tanh(0.25) / 0.5e-12
+
+
+def test_excitation_at_the_corner_is_the_model_current(p):
+    current = model.excitation_at(p, model.point(p, 1.8, 27.0))
+    assert current == pytest.approx(float(model.excitation(p, 5.0, "fine")), rel=1e-12)
+    assert current == pytest.approx(1e-11 * math.exp(SHIFT_5N / 0.05), rel=1e-9)
+
+
+def test_excitation_at_follows_drive_temperature_and_rest(p):
+    # drive 1.2 V, 77 C, three times the rest current
+    q = model.Point(1.8, 77.0, 1.1, 1.1, 1.1, -0.1, -4.8e-13, 3e-11, 0.2, 0.39, 0.35)
+    efolds = SHIFT_5N * 1.2 / 0.05 * (27.0 + 273.15) / (77.0 + 273.15)
+    assert model.excitation_at(p, q) == pytest.approx(3e-11 * math.exp(efolds), rel=1e-9)
+
+
+def test_excitation_at_below_the_sweep_fails(p):
+    q = model.Point(1.8, 27.0, 0.0, 0.0, 0.0, 1.0, -4.8e-13, 1e-11, 0.2, 0.39, 0.35)
+    with pytest.raises(model.ParameterError, match="below the level stage's sweep"):
+        model.excitation_at(p, q)
+
+
+def test_curve_spread_is_highest_over_lowest_in_either_order():
+    rates = [400.0] * 9
+    rates[0], rates[8] = 250.0, 500.0
+    assert model.curve_spread(rates) == pytest.approx(2.0)
+    assert model.curve_spread(rates[::-1]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("rates", [[400.0] * 8, [400.0] * 8 + [math.nan], [400.0] * 8 + [0.0]])
+def test_curve_spread_needs_a_rate_at_every_point(rates):
+    with pytest.raises(model.ParameterError):
+        model.curve_spread(rates)
+
+
 # PARAMETER FILE
 
 def test_missing_file_fails(tmp_path):
@@ -149,6 +229,12 @@ def test_garbled_file_fails(tmp_path):
     (lambda d: d["wide"].__setitem__("exc_log_a", [1.0, 2.0, 3.0]), "differ in length"),
     (lambda d: d["mismatch"]["areas_um2"].__setitem__("XMp3", 0), "positive area"),
     (lambda d: d.__setitem__("spare", 1), "unknown"),
+    (lambda d: d.pop("section_b_f"), "missing"),
+    (lambda d: d.pop("points"), "missing 'points'"),
+    (lambda d: d.__setitem__("points", []), "list of operating points"),
+    (lambda d: d["points"][3].pop("device_c"), r"points\[3\]: missing"),
+    (lambda d: d["points"][0].__setitem__("rest_a", -1e-11), "must be positive"),
+    (lambda d: d["points"][0].__setitem__("gate_v", None), "not a finite number"),
 ])
 def test_bad_parameter_fails(tmp_path, edit, message):
     data = json.loads((CASES / "params.json").read_text())

@@ -103,6 +103,7 @@ def test_wide(tmp_path, capsys):
     assert figures["step_min_at_n"] == 12
     assert figures["settled_step_min_hz"] == pytest.approx(3.0, rel=1e-6)
     assert figures["settled_step_min_at_n"] == 12
+    assert figures["top_step_pct"] == pytest.approx(100 * 8 / 82, rel=1e-6)
 
 
 def drifting(hz, late_hz):
@@ -147,6 +148,21 @@ def test_wide_settled_steps_read_the_late_rates(tmp_path, capsys):
     assert figures["step_min_at_n"] != 18
 
 
+def test_wide_top_step_over_the_rate_at_18n(tmp_path, capsys):
+    # a late 18 N of 88 Hz under 20 N's 90 Hz is a 2.27 % step; read against
+    # 20 N instead it would be 2.22 %, and whole windows would give 9.8 %
+    wide_drift_run(tmp_path / "wide.raw", {18: 88.0})
+    code, figures, err = run("wide", tmp_path / "wide.raw", capsys)
+    assert code == 0, err
+    assert figures["top_step_pct"] == pytest.approx(100 * 2 / 88, rel=1e-3)
+
+    # the top level falling below 18 N gives a negative step, not its size
+    wide_drift_run(tmp_path / "wide.raw", {20: 80.0})
+    code, figures, err = run("wide", tmp_path / "wide.raw", capsys)
+    assert code == 0, err
+    assert figures["top_step_pct"] == pytest.approx(-100 * 2 / 82, rel=1e-3)
+
+
 def test_wide_settle_too_few_spikes(tmp_path, capsys):
     bench = Transient(step=1e-3)
     bench.segment("wide", [(0.0, 0.3)])
@@ -160,6 +176,7 @@ def test_wide_settle_too_few_spikes(tmp_path, capsys):
     assert "settle_12n_pct: no figure: 12 N window: 0 spikes" in err
     assert "settle_error_pct: no figure" in err
     assert "settled_step_min_hz: no figure" in err
+    assert "top_step_pct: no figure" in err
 
 
 def test_wide_level_missing(tmp_path, capsys):
@@ -205,6 +222,54 @@ def test_quiet(tmp_path, capsys):
     code, figures, err = run("quiet", tmp_path / "quiet.raw", capsys)
     assert code == 0, err
     assert figures == {"fine_spikes": 2, "wide_spikes": 0}
+
+
+# ONSET
+
+def press_run(path, spikes, span="fine", presses=1):
+    """A 5 N/s press from 1 ms after each release; spikes are times after the last release."""
+    bench = Transient(step=1e-3)
+    for press in range(presses):
+        release = bench.segment(span, [(0.0, 0.0)], spikes=spikes if press == presses - 1 else (),
+                                close=press < presses - 1)
+    bench.force += [(release + 1e-3, 0.0), (release + 0.801, 4.0)]
+    bench.now = release + 0.801
+    bench.write(path)
+    return release
+
+
+def test_onset(tmp_path, capsys):
+    # 0.3 N/ms: a spike 301 ms after release comes at 1.5 N, the second at 2 N
+    press_run(tmp_path / "onset.raw", [0.301, 0.401])
+    code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
+    assert code == 0, err
+    assert figures["onset_force_n"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["onset_since_release_ms"] == pytest.approx(301.0, rel=1e-4)
+
+
+def test_onset_ignores_the_park(tmp_path, capsys):
+    # a spike under the park, 5 ms before release, is not the onset
+    press_run(tmp_path / "onset.raw", [-0.005, 0.101])
+    code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
+    assert code == 0, err
+    assert figures["onset_force_n"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_onset_failures(tmp_path, capsys):
+    press_run(tmp_path / "onset.raw", [])
+    code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
+    assert code == 1 and figures == {}
+    assert "onset_force_n: no figure: no spike by" in err
+
+    press_run(tmp_path / "onset.raw", [0.301], span="wide")
+    code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
+    assert code == 1 and "onset_force_n" not in figures
+    assert "wide range" in err
+
+    press_run(tmp_path / "onset.raw", [0.301], presses=2)
+    code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
+    assert code == 1 and "onset_force_n" not in figures
+    assert "2 releases" in err
 
 
 # POWER
@@ -347,7 +412,8 @@ def test_wake(tmp_path, capsys):
         return 0.5 + 0.01 * np.exp(-np.maximum(t - release, 0) / 0.5e-3)
 
     constant = {name: (lambda t, v=v: np.full_like(t, v))
-                for name, v in (("nbias", 0.3), ("offset", 0.8), ("leak", 0.2), ("refr", 0.25))}
+                for name, v in (("nbias", 0.3), ("offset", 0.8), ("leak", 0.2), ("refr", 0.25),
+                                ("plate", 0.38))}
     bench.write(tmp_path / "wake.raw", {"diff": diff, "thr": thr, **constant})
 
     code, figures, err = run("wake", tmp_path / "wake.raw", capsys)
@@ -387,7 +453,8 @@ def test_wake_bias_kicked_by_spikes(tmp_path, capsys, leak_kick, thr_kick):
                 for name, v in (("nbias", 0.3), ("offset", 0.8), ("refr", 0.25))}
     diff = lambda t: 0.9 + 0.05 * np.clip((t - release - 0.5e-3) / 1e-3, 0, 1)
     bench.write(tmp_path / "wake.raw", {"diff": diff, "leak": kicked(0.2, leak_kick, 0.005),
-                                        "thr": kicked(0.5, thr_kick, 0.0), **constant})
+                                        "thr": kicked(0.5, thr_kick, 0.0),
+                                        "plate": kicked(0.38, 0.5 * thr_kick, 0.0), **constant})
 
     code, figures, err = run("wake", tmp_path / "wake.raw", capsys)
     assert code == 0, err
@@ -395,6 +462,7 @@ def test_wake_bias_kicked_by_spikes(tmp_path, capsys, leak_kick, thr_kick):
     assert figures["kick_leak_mv"] == pytest.approx(1e3 * leak_kick, rel=1e-3)
     assert figures["kick_thr_mv"] == pytest.approx(1e3 * thr_kick, rel=1e-3)
     assert figures["kick_nbias_mv"] == 0
+    assert figures["kick_plate_mv"] == pytest.approx(0.5e3 * thr_kick, rel=1e-3)
     assert figures["bias_kick_mv"] == pytest.approx(10.0, rel=1e-3)
 
 

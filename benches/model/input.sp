@@ -1,7 +1,8 @@
 model input: input stage alone, parked and pressed up its range
-* The level stage loads diff. The force climbs in equal steps from its own
-* park at 0 N, and diff is read at the end of each step. The steps are short
-* against the leakage and long against the loop's settling.
+* The level stage loads diff, and the taxel's driven plate is on the plate
+* driver. The force climbs in equal steps from its own park at 0 N, and diff
+* is read at the end of each step. The steps are short against the leakage
+* and long against the loop's settling.
 .include $ROOT/benches/taxel.spice
 
 Vdd vdd 0 {vdd}
@@ -14,9 +15,10 @@ Rrange range_drive range 1k
 Creset reset 0 5f
 Crange range 0 5f
 Vforce force 0 pwl(@steps@)
-Xtaxel 0 gate force taxel
+Xtaxel plate gate force taxel
 Xinput vdd 0 gate diff nbias reset range input_stage
 Xlevel vdd 0 diff nbias offset vin level_stage
+Xplate vdd 0 nbias plate plate_driver
 
 * T-SWITCH PROBE
 * A copy of the gate-side switch device, off, with 10 mV across it from its
@@ -28,5 +30,5 @@ Vprobe_gate probe_gate probe_park 10m
 
 .control
 tran 10u @stop@ 0 10u
-write @out@.raw v(gate) v(diff) v(force) i(vprobe_gate)
+write @out@.raw v(gate) v(plate) v(diff) v(force) i(vprobe_gate)
 .endc

@@ -8,6 +8,9 @@ Xneuron vdd 0 exc leak thr refr spike neuron
 Cspike spike 0 10f
 
 .control
+* the corner's supply and temperature, or a point of the spread's grid
+option temp = @temperature@
+alter vdd dc = @supply@
 * Above a 20 us step the neuron now and then fires early.
 tran 10u @stop@ 0 20u
 write @out@.raw v(spike) v(vdd) v(exc)
