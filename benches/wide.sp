@@ -5,10 +5,11 @@ wide: rate at 0 to 20 N in 2 N steps, each level from its own park
 
 * TIMING
 * Each dwell holds six intervals at the slowest rate of its supply and at
-* least 15 ms more. The rates follow the parked gate voltage, which follows
-* VDD, so below 10 N a supply under 1.7 V gets the dwells of ss_cold and a
-* higher one those of tt, whose rates are three or more times higher. The 0 N
-* window is long, since (n + 1) / window overstates it. From 12 N up at the
+* least 15 ms more. Below 10 N a supply under 1.7 V gets the dwells of
+* ss_cold and a higher one those of tt. The 2 N window is long at every
+* supply: with the plate driver's drive, flat over the corners, 2 N gives
+* 18 Hz at ss_cold and 33 Hz at tt (extraction), the first spike late. The
+* 0 N window is long, since (n + 1) / window overstates it. From 12 N up at the
 * higher supplies, where vin runs on the level stage's floor current, the
 * dwell also spans some six of vin's time constants at ff_hot, so the last
 * two fifths read a settled rate. At 1.62 V and 0 C Mp1 carries some 100 pA
@@ -16,7 +17,7 @@ wide: rate at 0 to 20 N in 2 N steps, each level from its own park
 * a time constant near 0.3 ms.
 .param park = 5m ramp = 1m edge = 5n settle = 0.1m
 .param low = {vdd < 1.7}
-.param d0 = {low ? 500m : 100m} d2 = {low ? 400m : 100m} d4 = {low ? 120m : 40m}
+.param d0 = {low ? 500m : 100m} d2 = {low ? 400m : 300m} d4 = {low ? 120m : 40m}
 .param d6 = {low ? 60m : 25m} d8 = {low ? 40m : 25m} d10 = 25m d12 = {low ? 25m : 30m}
 .param d14 = {low ? 25m : 40m} d16 = {low ? 25m : 40m} d18 = {low ? 25m : 40m} d20 = {low ? 25m : 40m}
 .param r0 = {park}

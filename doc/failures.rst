@@ -918,9 +918,9 @@ First spike on a slow press
 Symptom
    The project row onset_force asks for the first spike by 1 N on a press of
    5 N/s from a park at 0 N in fine. The channel as built gives its first
-   spike at 1.50, 1.68 and 1.25 N at tt, ss_cold and ff_hot on the
-   schematic, and at 1.78, 1.96 and 1.58 N on the extraction (onset bench,
-   signoff sim, working tree before the commit that added it).
+   spike at 1.78, 1.96 and 1.58 N at tt, ss_cold and ff_hot on the
+   extraction (CI run of commit 987d507), and at 1.50, 1.68 and 1.25 N on
+   the schematic (``signoff sim`` of the onset bench before that commit).
 
 Cause
    I_exc starts at the idle ratio r times the leak and grows by the span of
@@ -943,5 +943,6 @@ Attempts
 
 Fix
    None within the held rows. onset_force stays in signoff/pending as out of
-   reach with its best figures, and the datasheet gives the first spike's
-   force at each corner.
+   reach with its best figures, each attempt has its record under
+   ``doc/reach``, and the datasheet gives the first spike's force at each
+   corner.
