@@ -104,7 +104,7 @@ review-seeds: seq-vvp | packages
 # three of the configuration, and fine and wide at fast, hot and low supply.
 CROSSINGS := build/crossings
 crossings: seq-vvp | packages
-	$(SIGNOFF) sim benches/crossings.toml corner loop neuron_step function \
+	$(SIGNOFF) sim benches/crossings.toml corner loop neuron_step zero function \
 	  --corner ss_low_cold,ff_low_hot,ss_passives_low,ff_passives_high --out $(CROSSINGS)/blocks
 	$(SIGNOFF) sim benches/crossings.toml fine wide --corner ff_low_hot --out $(CROSSINGS)/transfer
 
