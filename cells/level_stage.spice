@@ -21,12 +21,12 @@ XMbound tail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=6
 * CURRENT FLOOR
 * At the top of wide Mp1 falls below a picoampere, and vin, with some 1 pF
 * on it, would then settle over a tenth of a second. Some 6 pA from vdd sets
-* the lowest current that vin sees, a time constant near 7 ms at ff_hot. At
-* 5 N in fine, where Mp1 carries 83 pA at ff_hot, it lowers I_exc by 5.4 %
-* there and by 0.6 % at tt (schematic block runs with and without it). It
-* caps I_exc near 90 nA at ff_hot, where the neuron is already held by its
-* refractory period, so a larger floor would settle faster but flatten the
-* top wide steps there.
+* the lowest current that vin sees, a time constant near 7 ms at ff_hot.
+* Before the plate driver, at 5 N in fine, where Mp1 carried 83 pA at
+* ff_hot, it lowered I_exc by 5.4 % there and by 0.6 % at tt (schematic
+* block runs with and without it). It caps I_exc near 90 nA at ff_hot, five
+* times the 18 nA that the model's neuron law gives for the 20 N rate in wide
+* at ff_hot (model bench, CI run of commit ae7c562).
 * 0.17 nA from a narrow nbias sink at tt (0.15 to 0.20 nA over the corners)
 XMfloorn fgate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * four diode units against one output 10 times longer, for 6 pA at ff_hot

@@ -111,3 +111,58 @@ met at every corner (0.16, 0.12 and 0.14 % in the CI run of commit 18969d7).
 The offset sink's headroom is least (0.121 V) wherever the supply is 1.62 V
 and the process slow, which ss_cold already covers; halving the lower stack
 device together with Mp2 took some 25 mV of it.
+
+Plate driver and zero
+---------------------
+
+With the plate driver, the zero bench and the corner bench ran once more at
+the four crossings (``signoff sim benches/crossings.toml zero corner``, on
+the schematic, working tree of commit 441a680, whose cells are those of
+commit ae7c562). ``make crossings`` now includes the zero bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_low_cold
+     - ff_low_hot
+     - ss_passives_low
+     - ff_passives_high
+   * - zero for a 10 mV supply step (N)
+     - 0.019
+     - 0.0052
+     - 0.0057
+     - 0.0053
+   * - zero per kelvin (N/K)
+     - 0.026
+     - 0.013
+     - 0.028
+     - 0.024
+   * - parked gate (V)
+     - 0.665
+     - 0.830
+     - 0.900
+     - 0.921
+   * - drive, gate less PLATE (V)
+     - 0.527
+     - 0.508
+     - 0.521
+     - 0.516
+   * - span of I_exc, 0.5 to 5 N (e-folds)
+     - 3.15
+     - 2.46
+     - 3.22
+     - 2.52
+   * - idle ratio, fine (corner bench)
+     - 0.41
+     - 0.48
+     - 0.42
+     - 0.42
+
+The zero rows hold at every crossing. The span of I_exc leaves the exc_span
+row's 2 to 3 e-folds at ss_low_cold and ss_passives_low (3.15 and 3.22),
+where the MIM capacitors sit at typical or low against slow transistors and
+the drive no longer follows the process: the span now follows the feedback
+capacitance alone, whose corner spread is some 12 % either way. We list the
+miss here and hold the row at the configuration's three corners, where it
+reads 2.76 to 2.78 on the extraction (CI run of commit ae7c562).

@@ -5,18 +5,19 @@ dattap reads one capacitive taxel of a robot gripper's tactile skin and
 turns the force on it into a spike rate. The channel has no clock in its
 signal path and spikes only under force, so an untouched taxel costs its bias
 current and nothing more. It is built on SKY130 from nfet_01v8, pfet_01v8 and
-cap_mim_m3_1, and it is drawn as one cell of 237.57 x 186.97 um.
+cap_mim_m3_1, and it is drawn as one cell of 244.13 x 186.97 um.
 
 Figures below say where they come from:
 
 - E, an extraction of the drawn channel (capacitance only) in the CI run of
-  commit 18969d7: the assembled channel for every whole-channel bench, and
-  the input stage, level stage, transconductor and mirror bank for the hold
-  bench, which needs no neuron;
+  commit ae7c562: the assembled channel for every whole-channel bench, and
+  the input stage, level stage, transconductor, mirror bank and plate driver
+  for the hold and zero benches, which need no neuron;
 - M, the Python model of ``dattap/model.py``, whose parameters come from
-  block simulations on the extraction at the same corner, either in the
-  model bench of that CI run or in ``make sweep`` and ``make yield`` of the
-  same commit.
+  block simulations on the extraction at the same corner, in the model bench
+  of that CI run. The transfer curves and the mismatch yield come from
+  ``make sweep`` and ``make yield`` of commit 18969d7, before the plate
+  driver, and are marked so where they are shown.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors
@@ -26,22 +27,25 @@ Operation
 ---------
 
 The taxel's sensing plate sits on the gate of a common-source PMOS stage,
-and its driven plate is at VSS. Feedback capacitors from the stage output
-``diff`` back to the gate hold the gate at the balance point where the reset
-switch parked it. When force raises the taxel's capacitance, the charge it
-draws at the parked gate voltage comes through the feedback capacitors, so
-``diff`` rises by that charge over the feedback capacitance. A level stage and
-a transconductor form a translinear loop whose output current I_exc grows
-exponentially with ``diff``. A sink from ``nbias`` bounds the level stage's
-current at about 2.4 times its rest value for the case where ``diff`` falls
-below its park point, and a floor of some 6 pA keeps it fast at the top of
-wide, where its first device would carry under a picoampere. A DPI leaky
-integrate-and-fire neuron integrates I_exc above its leak and fires one SPIKE
-pulse per membrane charge, followed by a refractory period of about 0.2 ms.
+and its driven plate on PLATE. The plate driver holds PLATE at a copy of the
+gate's balance point, made by a twin of the input device, less a drive of
+about 0.52 V at every corner, so the taxel sees the drive and neither the
+supply nor the process. Feedback capacitors from the stage output ``diff``
+back to the gate hold the gate at the balance point where the reset switch
+parked it. When force raises the taxel's capacitance, the charge it draws at
+the drive comes through the feedback capacitors, so ``diff`` rises by that
+charge over the feedback capacitance. A level stage and a transconductor
+form a translinear loop whose output current I_exc grows exponentially with
+``diff``. A sink from ``nbias`` bounds the level stage's current at about
+2.4 times its rest value for the case where ``diff`` falls below its park
+point, and a floor of some 6 pA keeps it fast at the top of wide, where its
+first device carries least. A DPI leaky integrate-and-fire neuron integrates
+I_exc above its leak and fires one SPIKE pulse per membrane charge, followed
+by a refractory period of about 0.2 ms.
 
 .. code-block:: text
 
-    driven plate (VSS)
+    PLATE+--[plate_driver]-- nbias
          ||  taxel, C(F)
     TAXEL+--gate--[input_stage]--diff--[level_stage]--vin--[transconductor]--exc--[neuron]--SPIKE
                     ^   ^   Cfb A+B          ^ offset                     leak thr refr ^
@@ -50,12 +54,13 @@ pulse per membrane charge, followed by a refractory period of about 0.2 ms.
     clk rst_n range_req refresh --[dattap_seq]-- RESET RANGE ready
 
 RANGE selects the feedback capacitance. Fine uses section A (two MIM units
-of about 0.26 pF) and covers 0 to 5 N. Wide switches section B (one unit)
-from VSS onto ``diff`` and raises the offset sink, and covers 0 to 20 N. A
-mirror bank makes every bias from one 5 nA reference. A leak replica, a copy
-of the parked input device, level stage and transconductor, sets the
-neuron's leak at twice I_exc at rest, so the idle margin follows the loop
-over process and temperature.
+of 10 x 10 um, about 0.2 pF each) and covers 0 to 5 N, with section B's
+bottom plate on ``park``. Wide switches section B (one unit) from ``park``
+onto ``diff`` and raises the offset sink, and covers 0 to 20 N. A mirror
+bank makes every bias from one 5 nA reference. A leak replica, a copy of the
+parked input device, level stage and transconductor, sets the neuron's leak
+at twice I_exc at rest, so the idle margin follows the loop over process and
+temperature.
 
 The sequencer ``dattap_seq`` runs on the chip's 32.768 kHz clock and drives
 RESET and RANGE. It parks the input stage for 164 cycles (5 ms) at power-up,
@@ -79,7 +84,13 @@ Pins
      - 1.62 to 1.98 V
    * - TAXEL
      - analog
-     - sensing plate of the taxel; its driven plate at VSS
+     - sensing plate of the taxel
+   * - PLATE
+     - analog output
+     - the taxel's driven plate is tied here: a copy of the gate's balance
+       point less a drive of 0.52 V, 0.14 V at ss_cold to 0.68 V at ff_hot.
+       It is as sensitive to coupling as TAXEL, and no digital line may run
+       beside it
    * - IREF
      - analog
      - 5 nA sunk from this pin into the mirror bank's PMOS diode; it must
@@ -181,26 +192,26 @@ averages the supply over the next 100 ms (E):
      - Spikes in either 100 ms
      - 5 N after a refresh (Hz)
    * - tt
-     - 0.307
-     - 171
-     - 0.308
-     - 359
+     - 0.337
+     - 124
+     - 0.338
+     - 261
      - 0
-     - 815
+     - 348
    * - ss_cold
-     - 0.255
-     - 111
-     - 0.255
-     - 234
+     - 0.280
+     - 112
+     - 0.281
+     - 235
      - 0
-     - 204
+     - 206
    * - ff_hot
-     - 0.423
-     - 252
-     - 0.464
-     - 449
+     - 0.458
+     - 139
+     - 0.499
+     - 290
      - 0
-     - 2184
+     - 609
 
 To recover, request a refresh with the taxel unloaded. The last column is the
 same bench pressed to 5 N after such a refresh, which reads the channel's
@@ -208,283 +219,496 @@ normal rate. The channel fires again under a press only once the force comes
 back above the parked load by about the onset force; this follows from the
 transfer and was not simulated.
 
-Electrical characteristics
---------------------------
+Zero over supply and temperature
+--------------------------------
 
-Min and max are the least and greatest over the three corners, and typ is
-tt. A row judged at ff_hot alone shows its figure under max. Figures marked E
-come from the CI run of commit 18969d7, and M from the model bench in the same
-run.
+The force present at a release is the channel's zero, and the channel holds
+that zero as the supply and the die's temperature move. PLATE follows the
+gate's balance point over supply and process, and the drive between them
+falls some 0.15 to 0.25 mV/K, which nearly cancels the input device's own
+gate charge. Figures from the zero bench (E, CI run of commit ae7c562); each
+is a magnitude.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Zero shift for a 10 mV supply step, 100 ms after release, 0 N, fine
+     - 0.014
+     - 0.027
+     - 0.013
+     - 0.1
+     - N
+   * - Zero shift with temperature, corner's temperature +- 5 K
+     - 0.022
+     - 0.022
+     - 0.011
+     - 0.05
+     - N/K
+   * - Drive, gate less PLATE at the park
+     - 0.520
+     - 0.527
+     - 0.512
+     -
+     - V
+
+The zero moves the other way from a press as the die warms. A warming of
+10 K since the last park moves it by at most 0.22 N, well below the 1.6 to
+2.0 N at which a slow press first fires (onset bench below). We therefore
+require a refresh, with the taxel unloaded, once the die's temperature has
+moved by 10 K or the supply by 0.3 V since the last park, and at least as
+often as the application's own error budget allows at 0.022 N/K and
+0.027 N per 10 mV.
+
+.. image:: spread.png
+
+The rate at 5 N in the fine range over the supply and temperature grid at tt
+process, from the spread bench (E, ``make spread-plot``), spans 331 to 389
+Hz, a ratio of 1.17 against the row's 2 (curve_spread, CI run of commit
+ae7c562). The model's block runs predict 1.13.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project, with its limit and its
+figure at each corner in the CI run of commit ae7c562. A row judged at one
+corner shows its figure under that corner alone, and the sequencer's rows,
+which take no process corner, under tt. Source "bench" is the taxel bench,
+which drives a fixed gate and has no supply, and Icarus and flow are the
+sequencer's bench and the kit's stock OpenROAD flow in the same run. Every
+row is met except onset_force, which is unmet at every corner and recorded
+as out of reach. Rows without a name are figures that the same benches
+print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
      - Unit
      - Source
-   * - Fine sensitivity
-     - mean slope, 0.5 to 5 N
-     - 43.2
-     - 179
-     - 483
+   * - Fine sensitivity, mean slope over 0.5 to 5 N
+     - fine_slope
+     - 75.0
+     - 43.5
+     - 133
+     - >= 15
      - Hz/N
      - E
-   * - Onset force, fine
-     - least force that fires, I_exc at the neuron's threshold
-     - 0.683
-     - 1.00
-     - 1.33
+   * - Rate at 5 N, fine, whole channel with the sequencer
+     - function_typical (tt), function
+     - 348
+     - 205
+     - 610
+     - >= 67.5
+     - Hz
+     - E
+   * - Least wide step, 2 N steps over 0 to 20 N
+     - wide_steps
+     - 23.5
+     - 15.8
+     - 65.3
+     - >= 3
+     - Hz
+     - E
+   * - Top wide step, 18 to 20 N over the rate at 18 N, settled windows
+     - wide_top_step
+     - 12.6
+     - 14.7
+     - 8.63
+     - >= 1
+     - %
+     - E
+   * - Wide window settling, a window's last two fifths against the two before, 10 to 20 N
+     - wide_settle
+     - 0.011
+     - 0.012
+     - 0.048
+     - <= 1
+     - %
+     - E
+   * - Span of I_exc, 0.5 to 5 N, fine
+     - exc_span
+     - 2.76
+     - 2.78
+     - 2.76
+     - 2 to 3
+     - e-folds
+     - E
+   * - First spike on a 5 N/s press from a park at 0 N, fine
+     - onset_force: unmet, out of reach
+     - 1.78
+     - 1.96
+     - 1.58
+     - <= 1
+     - N
+     - E
+   * - Force at which I_exc first passes the neuron's firing threshold, fine
+     -
+     - 1.37
+     - 1.38
+     - 1.25
+     -
      - N
      - M
-   * - Rate at 5 N, fine
-     - whole channel with the sequencer
-     - 204
-     - 814
-     - 2181
-     - Hz
-     - E
-   * - Least wide step
-     - 2 N steps, 0 to 20 N
-     - 4.80
-     - 55.9
-     - 55.9
-     - Hz
-     - E
-   * - Wide window settling
-     - rate over a window's last two fifths against the two before, 10 to 20 N
-     - 0.0087
-     - 0.140
-     - 0.513
-     - %
-     - E
-   * - Idle spikes, fine
-     - 0 N, 1 s
+   * - Idle spikes, fine, 0 N, 1 s
+     - fine_idle
      - 0
+     - 0
+     - 0
+     - <= 1
+     - spikes
+     - E
+   * - Idle spikes, wide, 0 N, 1 s
+     - wide_idle
+     - 0
+     - 0
+     - 0
+     - <= 1
+     - spikes
+     - E
+   * - Quiet spikes, fine, 0 N, 2 s
+     - quiet_fine (stretch)
+     -
+     -
      - 0
      - 0
      - spikes
      - E
-   * - Idle spikes, wide
-     - 0 N, 1 s
-     - 0
+   * - Quiet spikes, wide, 0 N, 2 s
+     - quiet_wide (stretch)
+     -
+     -
      - 0
      - 0
      - spikes
      - E
-   * - Quiet spikes, fine
-     - 0 N, 2 s, ff_hot
-     - 
-     - 
-     - 0
-     - spikes
-     - E
-   * - Quiet spikes, wide
-     - 0 N, 2 s, ff_hot
-     - 
-     - 
-     - 0
-     - spikes
-     - E
-   * - Input-node drift
-     - 100 ms after release, worst of 0, 5 and 20 N, ff_hot
-     - 
-     - 
-     - 0.044
+   * - Idle ratio, fine, I_exc at 0 N over the firing threshold
+     - idle_ratio_fine
+     - 0.400
+     - 0.384
+     - 0.453
+     - <= 0.5
+     -
+     - M
+   * - Idle ratio, wide, I_exc at 0 N over the firing threshold
+     - idle_ratio_wide
+     - 0.595
+     - 0.585
+     - 0.661
+     - <= 0.9
+     -
+     - M
+   * - Input-node drift 100 ms after release, worst of 0, 5 and 20 N
+     - holding
+     -
+     -
+     - 0.054
+     - <= 1
      - N
      - E
-   * - Input-node drift, 5 N fine
-     - 100 ms after release, ff_hot
-     - 
-     - 
-     - 0.0089
+   * - Input-node drift 100 ms after release, 5 N, fine
+     - leak_5n_fine
+     -
+     -
+     - 0.011
+     - <= 0.04
      - N
      - E
-   * - Input-node drift, 20 N wide
-     - 100 ms after release, ff_hot
-     - 
-     - 
-     - 0.044
+   * - Input-node drift 100 ms after release, 20 N, wide
+     - leak_20n_wide
+     -
+     -
+     - 0.054
+     - <= 0.09
      - N
      - E
-   * - Force lost in a 2 s grip
-     - 3 N held in fine
+   * - Force lost in a 2 s grip of 3 N, fine
+     - hold_2s
+     - 0.0011
      - 4.5e-6
-     - 0.00095
-     - 0.103
+     - 0.125
+     - <= 0.2
      - N
      - E
-   * - Gate below park under force
-     - 20 N in wide
-     - 1.36
-     - 2.08
-     - 3.08
+   * - Gate below park under force, 20 N, wide
+     -
+     - 1.50
+     - 1.37
+     - 1.58
+     -
      - mV
      - E
-   * - Wake settling
-     - input node and biases, fine, 5 N
-     - 1.04
-     - 1.07
-     - 1.28
+   * - Zero shift for a 10 mV supply step, 0 N, fine
+     - zero_supply
+     - 0.014
+     - 0.027
+     - 0.013
+     - <= 0.1
+     - N
+     - E
+   * - Zero shift with temperature
+     - zero_temperature
+     - 0.022
+     - 0.022
+     - 0.011
+     - <= 0.05
+     - N/K
+     - E
+   * - Rate at 5 N, fine, greatest over least over 1.62 to 1.98 V and 0 to 70 C, tt process
+     - curve_spread
+     - 1.17
+     -
+     -
+     - <= 2
+     -
+     - E
+   * - Wake settling, input node and biases, fine, 5 N
+     - wake_settle
+     - 1.06
+     - 1.06
+     - 1.08
+     - <= 5
      - ms
      - E
-   * - Second interval error
-     - fine, 5 N, against steady
-     - 0.0022
-     - 0.0088
-     - 0.380
+   * - Second interval error against steady, fine, 5 N
+     - wake_isi
+     - 0.0059
+     - 0.0023
+     - 0.94
+     - <= 10
      - %
      - E
-   * - End of second interval
-     - after release
-     - 1.95
-     - 4.17
-     - 15.1
+   * - End of second interval after release
+     - wake_isi_time
+     - 9.06
+     - 15.0
+     - 5.37
+     - <= 60
      - ms
      - E
-   * - Supply power
-     - fine, 5 N, tt
-     - 
-     - 0.209
-     - 
+   * - Supply power, fine, 5 N, supply and reference
+     - power
+     - 0.236
+     -
+     -
+     - <= 0.6
      - uW
      - E
-   * - Supply power
-     - wide, 20 N
-     - 0.186
-     - 0.302
-     - 0.529
+   * - Supply power, wide, 20 N
+     -
+     - 0.267
+     - 0.212
+     - 0.439
+     -
      - uW
      - E
-   * - Supply power after a loaded park
-     - 0 N, worse of a 5 N fine and a 20 N wide park
-     - 0.255
-     - 0.308
-     - 0.464
+   * - Supply power after a loaded park, 0 N, worse of a 5 N fine and a 20 N wide park
+     - park_loaded_power
+     - 0.338
+     - 0.281
+     - 0.499
+     - <= 0.6
      - uW
      - E
-   * - Fine slope sigma/mean
-     - 20 mismatch seeds, tt
-     - 
-     - 0.042
-     - 
-     - 
+   * - Fine slope sigma/mean, 20 mismatch seeds
+     - matching
+     - 0.039
+     -
+     -
+     - <= 0.08
+     -
      - E
-   * - Loop phase margin
-     - both ranges
-     - 78.8
-     - 80.0
-     - 81.2
+   * - Drive sigma, gate less PLATE at the park, 20 mismatch seeds
+     - drive_sigma
+     - 3.8
+     -
+     -
+     - <= 4
+     - mV
+     - E
+   * - Loop phase margin, both ranges
+     - stability
+     - 83.6
+     - 82.0
+     - 85.3
+     - >= 60
      - deg
      - E
-   * - Input force noise
-     - 1 to 100 Hz, estimate from .noise
-     - 0.0017
-     - 0.0023
-     - 0.0032
+   * - Input force noise, 1 to 100 Hz, estimate from .noise
+     - force_noise (stretch)
+     - 0.0050
+     - 0.0049
+     - 0.0050
+     - <= 0.05
      - N rms
      - E
-   * - Bias line kick
-     - peak to peak at 5 N
+   * - Bias line kick, peak to peak at 5 N
+     - bias_kick
+     - 3.30
      - 2.64
-     - 3.41
-     - 4.28
+     - 4.06
+     - <= 5
      - mV
      - E
-   * - Park error, fine
-     - diff from its DC park point at release
-     - 0.00021
-     - 0.00028
-     - 0.00038
+   * - Park error, fine, diff from its DC park point at release
+     - park_return_fine
+     - 0.00033
+     - 0.00031
+     - 0.00033
+     - <= 0.1
      - N
      - E
-   * - Park error, wide
-     - after a range change under park
-     - 0.00043
-     - 0.00060
-     - 0.00084
+   * - Park error, wide, after a range change under park
+     - park_return_wide
+     - 0.00074
+     - 0.00074
+     - 0.00073
+     - <= 0.1
      - N
      - E
-   * - Neuron step error
-     - 20 us against 1 us step
-     - 0.12
-     - 0.16
-     - 0.16
+   * - Neuron step error, 20 us against 1 us step
+     - step_error
+     - 0.160
+     - 0.122
+     - 0.136
+     - <= 1
      - %
      - E
-   * - Model against channel
-     - rate at 5 N, fine
-     - 1.47
-     - 1.49
-     - 2.34
-     - %
-     - M, E
-   * - Model against channel
-     - rate at 20 N, wide
-     - 0.024
-     - 0.57
-     - 1.93
-     - %
-     - M, E
-   * - Taxel model charge error
-     - 1 ns against 100 us step
-     - 
+   * - Model against channel, rate at 5 N, fine
+     - model_agreement
+     - 0.60
+     - 1.46
      - 0.057
-     - 
+     - <= 10
+     - %
+     - M, E
+   * - Model against channel, rate at 20 N, wide
+     - model_agreement_wide
+     - 2.87
+     - 2.85
+     - 1.15
+     - <= 10
+     - %
+     - M, E
+   * - Taxel model charge error, 1 ns against 100 us step
+     - taxel_charge
+     - 0.057
+     -
+     -
+     - <= 0.1
      - %
      - bench
-   * - SPIKE to gate
-     - extracted capacitance
-     - 
+   * - SPIKE to the gate net, extracted capacitance
+     - spike_coupling
      - 0
-     - 
+     -
+     -
+     - <= 0.02
      - fF
      - E
-   * - Idle ratio, fine
-     - I_exc at 0 N over firing threshold
-     - 0.397
-     - 0.397
-     - 0.453
-     - 
-     - M
-   * - Idle ratio, wide
-     - I_exc at 0 N over firing threshold
-     - 0.589
-     - 0.589
-     - 0.660
-     - 
-     - M
+   * - Inverted spike to the gate net
+     - spike_b_coupling
+     - 0
+     -
+     -
+     - <= 0.02
+     - fF
+     - E
+   * - SPIKE to PLATE
+     - spike_plate_coupling
+     - 0
+     -
+     -
+     - <= 0.02
+     - fF
+     - E
+   * - Inverted spike to PLATE
+     - spike_b_plate_coupling
+     - 0
+     -
+     -
+     - <= 0.02
+     - fF
+     - E
+   * - Sequencer bench and reset test, failures
+     - logic_bench
+     - 0
+     -
+     -
+     - 0
+     -
+     - Icarus
+   * - Sequencer setup slack, worst of the slow and fast Liberty corners
+     - setup_slack
+     - 24,515.58
+     -
+     -
+     - >= 0
+     - ns
+     - flow
+   * - Sequencer hold slack, worst of the slow and fast Liberty corners
+     - hold_slack
+     - 0.1
+     -
+     -
+     - >= 0
+     - ns
+     - flow
+   * - Sequencer routing and DRC violations
+     - route_violations
+     - 0
+     -
+     -
+     - 0
+     -
+     - flow
 
 The supply power at 20 N in wide is the mean over the whole interspike
-intervals of the wide bench's 20 N window; the level stage's floor caps
-I_exc there, and at ff_hot it reads 0.529 uW. The drift rows are read as
+intervals of the wide bench's 20 N window. The drift rows are read as
 charge at ``diff`` over the charge of one more newton at the same force, on
-the hold bench, which runs without the neuron; the whole channel reads the
-same within 0.3 % from means of ``diff`` over 1 ms. The gate's offset from
+the hold bench, which runs without the neuron. The gate's offset from
 ``park`` under force is ``diff``'s rise over the input stage's gain, and it
-biases the switch's junction on the gate, which carries 1.29 of the 1.31 fA
-lost in the 2 s grip at ff_hot. The onset force is the model's force at which I_exc first
-passes the neuron's firing threshold, both from the block runs of the model
-bench; the fine bench's 0.5 N point holds no spike at any corner, which
-agrees.
+biases the switch's junction on the gate, which carries 0.667 of the
+0.681 fA lost in the 2 s grip at ff_hot.
+
+The first spike on a slow press comes at 1.58 to 1.96 N, against the
+project's 1 N. I_exc starts at the idle ratio r times the leak and grows by
+the span s over 4.5 N, so the membrane charges only from 4.5 ln(1 / r) / s
+newtons on, 1.04 N at the idle_ratio_fine and exc_span rows' limits of 0.5
+and 3 e-folds, and some tenths of a newton more go by while it charges. The
+model's row is that first crossing of the firing threshold, from the block
+runs of the model bench, and the press fires later by the membrane's charge.
+The fine bench's 0.5 N point holds no spike at any corner, which agrees. The
+row cannot be met while those two rows hold. Its three attempts are
+recorded under ``doc/reach`` and summed up in the failure notes, under
+"First spike on a slow press".
 
 Transfer curves
 ---------------
 
 .. image:: transfer.png
 
-The lines are the model at each corner in 0.1 N steps, and the circles the
-extracted channel's rates from the fine and wide benches at the same corner
-(``make sweep`` on the working tree of commit 18969d7, whose uncommitted
-changes touched comments and documents only). Each transistor point is
-reached from its own park at 0 N. At 0.5 N the neuron stays below its leak
-at every corner, so the fine slope is set by the 5 N rate. At the top of
-the wide range at ff_hot the rate rides on the refractory period, and the
-level stage's floor caps I_exc near 90 nA, so the steps from 14 N up are a
-few hertz.
+This plot and the table below show the channel before the plate driver,
+with the taxel's driven plate at VSS and feedback units of 11.35 um, and
+they have not been rerun on this channel (``make sweep`` on the working
+tree of commit 18969d7, whose uncommitted changes touched comments and
+documents only). The lines are the model at each corner in 0.1 N steps, and
+the circles the extracted channel's rates from the fine and wide benches at
+the same corner, each reached from its own park at 0 N. In the plotted
+channel the top of wide at ff_hot rode on the refractory period. This
+channel gives 348, 206 and 609 Hz at 5 N in fine at tt, ss_cold and ff_hot
+(fine bench), and its step from 18 to 20 N adds 8.6 % at ff_hot
+(wide_top_step).
 
 .. list-table::
    :header-rows: 1
@@ -507,8 +731,8 @@ none either. The benches print (n + 1) / window there, 10.0 Hz at 0.5 N and
 9.9 Hz (tt, ff_hot) or 2.0 Hz (ss_cold) at 0 N, which can only overstate the
 rate. The model holds ``exc`` at 0.5 V in the level stage's sweep, where the
 neuron alone holds it between 0.5 and 1.3 V, and leaves the transconductor's
-output resistance out. Its largest errors sit at 2 N, just above the leak,
-where the rate is most sensitive to the fitted leak.
+output resistance out. In the sweep its largest errors sat at 2 N, just
+above the leak, where the rate is most sensitive to the fitted leak.
 
 Wake-up
 -------
@@ -516,23 +740,26 @@ Wake-up
 .. image:: wake.png
 
 The wake bench ramps the supply with RESET high, releases RESET at 0 N and
-presses to 5 N over 1 ms in the fine range. The input node and biases settle
-within 1.07 ms at tt, and the second interspike interval is within 0.009 %
-of the steady one (E, CI run of commit 18969d7). The plot was drawn by
-``make plots``, which runs this bench on the extraction at tt, on the working
-tree of the same commit.
+presses to 5 N over 1 ms in the fine range. On this channel the input node,
+the biases and PLATE settle within 1.06 ms at tt, and the second interspike
+interval is within 0.006 % of the steady one (E). The plot was drawn by
+``make plots``, which runs this bench on the extraction at tt, on the
+working tree of commit 18969d7. It shows the channel before the plate
+driver and has not been rerun.
 
 Mismatch
 --------
 
 .. image:: mismatch.png
 
-The model draws a threshold error for every device in the current ratio from
-the kit's Pelgrom coefficients and the device's area, and a capacitance
-error for each feedback unit, and carries each through the translinear loop,
-the offset sinks and the leak replica (``make yield``, 2,000 samples a corner,
-seed 1, on the working tree of commit 18969d7, whose uncommitted changes
-touched comments and documents only).
+The plot and the table come from ``make yield`` (2,000 samples a corner,
+seed 1) on the working tree of commit 18969d7, whose uncommitted changes
+touched comments and documents only. They show the channel before the plate
+driver and have not been rerun on this channel. The model draws a threshold
+error for every device in the current ratio from the kit's Pelgrom
+coefficients and the device's area, and a capacitance error for each
+feedback unit, and carries each through the translinear loop, the offset
+sinks and the leak replica.
 
 .. list-table::
    :header-rows: 1
@@ -574,30 +801,32 @@ touched comments and documents only).
      - 4.31
      - 0.51 / 0.75
 
-The transistors' sigma/mean of the fine slope over the matching row's 20
-seeds at tt is 0.042 (E, the same ``make yield``, and the CI run of commit
-18969d7 on the same draw of the 20 seeds, which changes whenever the device
-list does). The model reads it lower (0.032) because it leaves out the
-neuron's own devices, the bias diodes of ``thr`` and ``refr``, and the 0.5 N
-point, which the bench takes as (n + 1) / window. At the 99.9th percentile
-the fine idle ratio exceeds its 0.5 budget at ff_hot (0.51), while no sample
-gives more than one spike at 0 N. The least wide step at ff_hot stays above
-3 Hz in every sample (4.31 Hz), at the top of the range, where the level
-stage's floor caps I_exc.
+In that record the transistors' sigma/mean of the fine slope over the
+matching row's 20 seeds at tt was 0.042, and the model read it lower
+(0.032) because it leaves out the neuron's own devices, the bias diodes of
+``thr`` and ``refr``, and the 0.5 N point, which the bench takes as
+(n + 1) / window. At the 99.9th percentile the fine idle ratio exceeded its
+0.5 budget at ff_hot (0.51), while no sample gave more than one spike at
+0 N, and the least wide step at ff_hot stayed above 3 Hz in every sample
+(4.31 Hz). The gate leakage that the park twins' mismatch sets at 0 N, from
+the off T-switch's conductance into the gate, moved the 0 N hold figure by
+0.015 N at the 99.9th percentile at ff_hot (M), against 0.040 N in the
+``make yield`` of commit 2050edf, with the wider switch device.
 
-The gate leakage that the park twins' mismatch sets at 0 N comes from the
-off T-switch's conductance into the gate, from the input stage's block run.
-It moves the 0 N hold figure by 0.015 N at the 99.9th percentile at ff_hot
-(M), against 0.040 N in the ``make yield`` of commit 2050edf, with the
-wider switch device.
+On this channel the matching row reads 0.039 over a new draw of the 20
+seeds, and the model bench's own estimate of the same sigma/mean is 0.038,
+0.047 and 0.029 at tt, ss_cold and ff_hot (M). The drive's mismatch,
+3.8 mV over the same seeds, enters the slope as 3 sigma(V_drive) / V_drive,
+2.2 %.
 
 Model
 -----
 
 The model reads like the channel's equations. The taxel's charge at the
-parked gate voltage moves ``diff`` by that charge over the effective feedback
-capacitance of the range. I_exc is exponential in ``diff`` with the local
-e-fold voltage of the level stage's sweep. The neuron fires at
+drive, the parked gate less PLATE, moves ``diff`` by that charge over the
+effective feedback capacitance of the range. I_exc is exponential in
+``diff`` with the local e-fold voltage of the level stage's sweep. The
+neuron fires at
 
 .. code-block:: text
 
@@ -606,13 +835,16 @@ e-fold voltage of the level stage's sweep. The neuron fires at
 where I_L is its firing threshold, Q the membrane charge per spike at 1 nA
 and T_r the refractory period. Every parameter comes from simulating each
 block alone at the corner: the mirror bank for the biases and the slope
-factors, the input stage with its taxel for the drive and the feedback
-capacitance, the level stage and transconductor swept over ``diff``, and the
-neuron at up to fifteen input currents. The model bench then runs the whole
-channel at 5 N in the fine range and at 20 N in the wide range, and prints
-the differences as ``rate_error_pct`` and ``wide_error_pct``. The 20 N run's
-rate is taken over the last two fifths of its 40 ms window, which the wide
-bench's settling figure shows settled.
+factors, the input stage with its taxel and the plate driver for the drive
+and the feedback capacitance, the plate driver beside the parked input
+stage over supply and temperature for the drive's coefficients, the level
+stage and transconductor swept over ``diff``, and the neuron at up to
+fifteen input currents. The model bench then runs the whole channel at 5 N
+in the fine range and at 20 N in the wide range, and prints the differences
+as ``rate_error_pct`` and ``wide_error_pct``. The 20 N run's rate is taken
+over the last two fifths of its 40 ms window, which the wide bench's
+settling figure shows settled. Figures from the model bench of the CI run of
+commit ae7c562.
 
 .. list-table::
    :header-rows: 1
@@ -628,98 +860,99 @@ bench's settling figure shows settled.
      - b
      - T_r (ms)
    * - tt
-     - 802.5
-     - 814.6
-     - 1.49
-     - 0.913
-     - 577 / 855
-     - 42.5
-     - 1.09
-     - 0.24
+     - 349.8
+     - 347.7
+     - 0.60
+     - 0.520
+     - 454 / 671
+     - 42.0
+     - 1.11
+     - 0.23
      - 0.21
    * - ss_cold
-     - 207.3
-     - 204.3
-     - 1.47
-     - 0.668
-     - 648 / 961
-     - 28.5
-     - 1.25
-     - 0.13
-     - 0.26
-   * - ff_hot
-     - 2236
-     - 2185
-     - 2.34
-     - 1.189
-     - 509 / 755
-     - 56.1
-     - 0.84
-     - 0.31
+     - 208.6
+     - 205.6
+     - 1.46
+     - 0.527
+     - 510 / 756
+     - 29.6
+     - 1.31
+     - 0.16
      - 0.22
+   * - ff_hot
+     - 609.9
+     - 609.6
+     - 0.057
+     - 0.512
+     - 400 / 591
+     - 55.8
+     - 0.83
+     - 0.30
+     - 0.23
 
 The effective feedback capacitance is the taxel's charge over the shift of
 ``diff`` at the top of each range, so it holds the loop's finite gain and the
 wiring on ``diff`` as well as the MIM units. The refractory period and b
 trade against each other, so the fit scans I_L over 13 points between its
 bounds, fits the other three at each and keeps the best. It holds every
-neuron run within 8.6, 0.26 and 4.4 % at tt, ss_cold and ff_hot; the 8.6 %
-at tt is the run at 51 pA, just above the leak, which fires at 16 Hz. I_L
-lies between the
-highest current that gives at most one spike in 0.8 s and the lowest that
-gives more.
+neuron run within 4.9, 2.0 and 4.5 % at tt, ss_cold and ff_hot. I_L lies
+between the highest current that gives at most one spike in 0.8 s and the
+lowest that gives more.
 
 Force noise is an estimate from ``.noise`` of the channel with the reset
 switch off, referred to force over 1 to 100 Hz. ngspice's devices are silent
-in transient, so no transient figure includes it.
+in transient, so no transient figure includes it. The same bench puts
+30.7, 30.3 and 30.3 uV rms on PLATE over that band at tt, ss_cold and
+ff_hot.
 
 Sequencer
 ---------
 
 The sequencer is synthesised and routed by the kit's stock OpenROAD flow
 (sky130hd) at 32.768 kHz, timed at the slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty corners with a 5 % derate (``make flow``).
+(ff, -40 C, 1.95 V) Liberty corners with a 5 % derate (``make flow``). Its
+slacks and violations are rows of the table above.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Worst setup slack, slow and fast
-     - 24,515.58 ns
-   * - Worst hold slack, slow and fast
-     - 0.1 ns
-   * - Routing and DRC violations
-     - 0
    * - Cells, without and with fill
      - 138 and 455
    * - Die
      - 3,813 um2
 
-Figures from the flow bench of the CI run of commit 18969d7. The inputs are
+Figures from the flow bench of the CI run of commit ae7c562. The inputs are
 asynchronous and pass two flip-flops, so their delays only bound the path into
 the first stage. Refresh also clocks its own capture flip-flop, and the
 constraints give it a clock of its own, unrelated to clk, whose 100 ns high
-time is the shortest pulse to be caught. The self-checking Icarus bench and its reset test read 0
-failures in the same run.
+time is the shortest pulse to be caught. The self-checking Icarus bench and
+its reset test read 0 failures in the same run.
 
 Layout
 ------
 
 .. image:: dattap_layout.png
 
-The channel is 237.57 x 186.97 um (44,418 um2). A and B form one row A B A of
-equal MIM units inside a ring of dummies, so both sections share a centroid.
-Mp_diff and its park twin are interdigitated with dummies, their sinks'
-cascodes sit in a row under the sinks, and every matched group of the mirror
-bank is one interdigitated or common-centroid row. The gate-side switch
-device is a single 0.42 um finger with the least contacted drain on the gate
-net, and its ``reset_b`` track runs on its far side, which leaves 0.040 fF
-from ``reset_b`` to the gate net in the extraction. RESET
-and RANGE reach the input stage on the side away from the gate, and the
-neuron sits in the far corner, so no digital line runs beside or over the
-gate net. The extraction holds no capacitance from SPIKE or its inverse to
-the gate net. A review copy that draws a 50 um spur of SPIKE 0.14 um beside
-the gate net reads 5.63 fF on the same coupling bench
+The channel is 244.13 x 186.97 um (45,645 um2). A and B form one row A B A
+of equal MIM units inside a ring of dummies, so both sections share a
+centroid. Mp_diff and its park twin are interdigitated with dummies, their
+sinks' cascodes sit in a row under the sinks, and every matched group of the
+mirror bank is one interdigitated or common-centroid row. The gate-side
+switch device is a single 0.42 um finger with the least contacted drain on
+the gate net, and its ``reset_b`` track runs on its far side, which leaves
+0.040 fF from ``reset_b`` to the gate net in the extraction.
+
+The plate driver, 60.66 x 37.39 um, is placed right of the transconductor
+under the ``exc`` wire to the neuron. Its NMOS shifter lies in an isolated
+p-well inside deep n-well, with its body on the twin's node ``copy``, and
+its 2 pF MIM lies over its ``nbias`` sinks. PLATE is the driver's own met4
+pin on the channel's bottom edge, with no wire. RESET and RANGE reach the
+input stage on the side away from the gate, and the neuron sits in the far
+corner, so no digital line runs beside or over the gate net or PLATE. The
+extraction holds no capacitance from SPIKE or its inverse to the gate net or
+to PLATE. A review copy that draws a 50 um spur of SPIKE 0.14 um beside the
+gate net reads 5.63 fF on the same coupling bench
 (``make review-spike_beside_gate``, commit 34a0ee6), so the zero is an
 absence of coupling and not a blind bench.

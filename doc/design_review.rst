@@ -8,10 +8,8 @@ it. A second reading added S1 to S3, and a third, of the first circuit and
 the changed architecture, added R10 to R16. A fourth, of the drawn and
 extracted channel, added R17 to R22, and a fifth, of the plan as changed for
 them, added R23 to R27, and a sixth, of the rapidly adapting mode's plan,
-added R28 to R32. R17, R23 to R25, R27 and R28 to R32 are open. R17 and its
-plate driver's findings belong to the work on the zero over supply and
-temperature, and R28 to R32 to the rapidly adapting variant. Each stands on
-the pending list until it is built.
+added R28 to R32. R28 to R32 are open and belong to the rapidly adapting
+variant. Each stands on the pending list until it is built.
 
 The status column says what was run and what it read. "Schematic run" is
 ``signoff sim`` of the named bench at tt, ss_cold and ff_hot on the
@@ -219,7 +217,11 @@ drawn channel in CI.
      - The matching areas of R3, and a wide idle ratio of 0.75 or less at tt
      - idle over 20 seeds at tt and at ff_hot
      - Review run (review-seeds): no spike in any of 20 seeds at tt or
-       ff_hot; the wide idle ratio is 0.64 at tt (corner bench).
+       ff_hot; the wide idle ratio is 0.64 at tt (corner bench). With the
+       plate driver (``make review-seeds`` on the working tree of commit
+       ae7c562, schematic): no spike in fine or wide in 1 s in any of 20 seeds
+       at tt and at ff_hot, and none in 2 s at ff_hot (quiet); the wide idle
+       ratio is 0.595 at tt (model bench, CI run of commit ae7c562).
    * - R17
      - The zero follows the supply and the temperature. After a park the
        gate's charge is fixed and the loop holds the gate at VDD less V_SG,
@@ -228,13 +230,16 @@ drawn channel in CI.
        drive sets the exponent, so the rate at 5 N spans a factor of 4.4 over
        the supply and temperature range.
      - serious
-     - Open. The taxel's driven plate referenced to a copy of the park point
-       less a drive flat in temperature, or put at VDD, to be chosen by
-       analysis
+     - The taxel's driven plate on PLATE, made by the new leaf plate_driver
+       from a twin of the input device less a drive of 0.52 V flat over
+       supply, process and nearly flat in temperature; section B's bottom
+       plate on ``park`` in fine; smaller feedback units for the same span
      - project rows zero_supply (at most 0.1 N per 10 mV), zero_temperature
        (at most 0.05 N/K) and curve_spread (at most 2 over the nine supply and
        temperature points at tt)
-     - Not built; no bench yet.
+     - CI run of commit ae7c562, extraction: zero_supply 0.014, 0.027 and
+       0.013 N, zero_temperature 0.022, 0.022 and 0.011 N/K at tt, ss_cold
+       and ff_hot; curve_spread 1.17 at tt (331 to 389 Hz).
    * - R18
      - A park under load leaves the level stage's current unbounded. Parked
        at 5 N in fine and unloaded, ``diff`` falls below its park point and
@@ -347,26 +352,46 @@ drawn channel in CI.
        whatever its size, since the zero's charge is the taxel's capacitance
        times the drive.
      - serious
-     - Open. A drive flat in temperature, its coefficient set by the zero
-     - project row zero_temperature, at most 0.05 N/K at every corner
-     - Not built; no bench yet.
+     - A drive of V_GS of an NMOS in weak inversion less V_SG of a narrow PMOS
+       pair in moderate inversion, whose coefficients nearly cancel at every
+       process corner
+     - project row zero_temperature at every corner; planted fault
+       drive_density
+     - CI run of commit ae7c562: the drive falls 0.24, 0.25 and 0.15 mV/K at
+       tt, ss_cold and ff_hot (model bench), zero_temperature as in R17. The
+       fault, the pair drawn 1 um wide, reads 0.067, 0.068 and 0.055 N/K on
+       its copy's extraction (``signoff sim`` of the zero bench, working tree
+       of commit 987d507) and is caught by the row in CI.
    * - R24
      - Mp_diff's own gate charge to its well and source is not referenced, and
        would move the zero some 0.08 N/K with a perfect plate.
      - serious
-     - Open. A mildly CTAT drive near -0.45 mV/K, and a zero bench that counts
-       every charge on the gate, device charge included
+     - The zero bench counts every charge on the gate at 5 K either side of
+       each corner, the device charges from BSIM4 included; the drive's
+       coefficient set by that count
      - project row zero_temperature at every corner
-     - Not built; no bench yet.
+     - CI run of commit ae7c562: the input device adds 0.015, 0.017 and
+       0.011 N/K against the taxel's -0.041, -0.043 and -0.025 N/K (zero
+       bench), and its gate charge rises 0.17, 0.19 and 0.12 fC/K (model
+       bench). The estimate of 0.9 fC/K took the oxide times the gate's
+       move, but at a fixed current the device's charge hardly moves, so the
+       drive needs to fall some 0.09 mV/K, not 0.45.
    * - R25
      - No follower makes PLATE at ss_cold, where the park point is near 0.665
        V, and a buffer's margin checked on 2 pF to ground is the wrong load.
      - serious
-     - Open. A unity-gain buffer with a PMOS input pair, its margin shown
-       inside the channel
-     - loop bench extended to the plate driver, RESET high and low, both
-       ranges, ss_cold and ff_hot
-     - Not built; no bench yet.
+     - No follower and no amplifier: PLATE is the foot of a chain of the
+       twin, the NMOS shifter and the PMOS pair, with a 2 pF MIM to VSS, and
+       reaches 0.14 V at ss_cold. The driver's only loop is the twins'
+       current loop, of DC gain about 2
+     - loop bench with the taxel on PLATE, both ranges; wake bench with
+       PLATE among the biases
+     - CI run of commit ae7c562: PLATE 0.393, 0.140 and 0.678 V (corner
+       bench); the input loop's least margin 83.6, 82.0 and 85.3 deg with
+       its crossover near 11 kHz; PLATE and the biases settle within 1.06,
+       1.06 and 1.08 ms of release. With no amplifier there is no buffer
+       margin to show, and with RESET high the gate is shorted to ``diff``
+       and no input loop is closed.
    * - R26
      - A 1 % settled rule fails on the slow windows low in wide, where the
        two fifths of a window sit 0.1 s apart and the gate's leakage alone
@@ -381,10 +406,14 @@ drawn channel in CI.
      - The budgets are not rescaled for a 0.5 V drive, where the plate
        converts at 182 N/V and PLATE is as sensitive to coupling as the gate.
      - moderate
-     - Open. Budgets rescaled, sigma(V_drive) at most 4 mV, coupling and bias-
-       kick rows extended to PLATE
-     - matching; coupling rows on PLATE
-     - Not built; no bench yet.
+     - Budgets rescaled: a newton is 11.3 to 11.6 fC at 0 N; sigma(V_drive)
+       held to 4 mV; the coupling and bias-kick rows extended to PLATE
+     - project rows drive_sigma, spike_plate_coupling,
+       spike_b_plate_coupling and bias_kick; matching
+     - CI run of commit ae7c562: drive_sigma 3.8 mV (20 seeds at tt); 0 fF
+       from SPIKE and from its inverse to PLATE; PLATE kicked 0.022 mV per
+       spike at most; matching 0.039. The 2 s grip at ff_hot loses 0.125 N
+       at the new drive (hold_2s, at most 0.2 N).
    * - R28
      - In the rapidly adapting mode a spike needs the membrane charged after
        each re-zero, so the force per spike grows with the ramp's speed.
