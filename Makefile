@@ -1,4 +1,3 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 klayout==0.30.8
 CONFIG := signoff/dattap.toml
@@ -10,16 +9,25 @@ TRANSFER := build/transfer
 all: transfer
 
 # PYTHON PACKAGES
-# The project's scripts run under python3 and signoff under its own
-# interpreter, PYTHON_EXE, which reads layouts with klayout. On a new machine
-# neither holds them all, so every target that runs Python installs the pinned
-# version of each module that is missing. A module already there is left as
-# the machine has it.
+# The project's scripts run in a virtual environment of its own, build/venv,
+# made from the machine's python3 with the machine's modules in view. The
+# pinned modules that python3 lacks are installed there, so the machine's
+# interpreters keep what they have. Every recipe finds that environment's
+# python3 first on PATH, the benches' commands under signoff too. signoff
+# itself runs under its own interpreter, PYTHON_EXE, which reads layouts with
+# klayout: klayout is installed there only where `import klayout` fails.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 PIP_INSTALL := -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore
 missing = $(strip $(foreach package,$(2),$(if $(shell "$(1)" -c 'import $(firstword $(subst ==, ,$(package)))' 2>/dev/null && echo found),,$(package))))
-packages:
+
+$(PYTHON):
+	python3 -m venv --system-site-packages $(VENV)
+
+packages: | $(PYTHON)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the interpreter that signoff runs under"; exit 1; }
-	$(if $(call missing,$(PYTHON),$(PACKAGES)),$(PYTHON) $(PIP_INSTALL) $(call missing,$(PYTHON),$(PACKAGES)),@echo "python3 has every pinned package")
+	$(if $(call missing,$(PYTHON),$(PACKAGES)),$(PYTHON) $(PIP_INSTALL) $(call missing,$(PYTHON),$(PACKAGES)),@echo "build/venv has every pinned package")
 	$(if $(call missing,$(PYTHON_EXE),$(filter klayout==%,$(PACKAGES))),"$(PYTHON_EXE)" $(PIP_INSTALL) $(call missing,$(PYTHON_EXE),$(filter klayout==%,$(PACKAGES))),@echo "$(PYTHON_EXE) has klayout")
 
 include rtl/rtl.mk

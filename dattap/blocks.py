@@ -216,6 +216,7 @@ def plate_job(netlist, vdd, temp):
             "copy": inner_node(text, "plate_driver", "xplate", "copy"),
             "charges": " ".join(gate_charges(text)),
             "temperatures": " ".join(f"{t:g}" for t in temperatures(temp)),
+            "temp": f"{temp:g}",
             "low": f"{min(supplies):.4f}", "high": f"{max(supplies) + 1e-3:.4f}",
             "step": f"{model.SUPPLY_STEP:g}"}
     return "benches/model/plate.sp", "plate", {"exc": EXC_V}, subs
@@ -246,6 +247,18 @@ def read_plate(folder, job, vdd, temp):
         points.append(model.Point(vdd_v=round(supply, 6), temp_c=temperature,
                                   **{name: float(v) for name, v in values.items()}))
     return points
+
+
+def plate_impedance(folder):
+    """PLATE's impedance at 1 Hz at the corner's temperature and supply, in Ohm."""
+    plot = one(Path(folder, "plate_ac.raw"))
+    try:
+        frequency, volts = plot["frequency"], plot["plate"]
+    except raw.RawError as error:
+        raise BlockError(str(error)) from None
+    if frequency.size != 1 or abs(abs(frequency[0]) - 1.0) > 1e-9:
+        raise BlockError("plate_ac: one point at 1 Hz expected")
+    return float(abs(volts[0]))
 
 
 def plate_figures(p):
@@ -479,10 +492,8 @@ def main(argv=None):
         description="Simulate each block alone, fit the model's parameters, run the channel at "
                     "5 N in the fine range, and print the model's figures.")
     parser.parse_args(argv)
-    try:
-        given = ngspice.environment("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT")
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+    given = ngspice.given("model", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT")
+    if given is None:
         return 1
     runner = Runner(os.getcwd(), given["SIGNOFF_DIR"], given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"])
     try:
@@ -503,6 +514,7 @@ def run_all(runner, corner, vdd, temp, pdk_root):
     plate = plate_job(runner.netlist, vdd, temp)
     runner.many(jobs + [plate])
     points = read_plate(folder, plate, vdd, temp)
+    plate_ohm = plate_impedance(folder)
 
     inputs, checks, switch, drive = {}, {}, None, None
     for span in ("fine", "wide"):
@@ -605,6 +617,7 @@ def run_all(runner, corner, vdd, temp, pdk_root):
         "model_curve_spread": model.curve_spread(spread_rates),
         "drive_v": params.drive_v,
         **plate_figures(params),
+        "plate_impedance_mohm": 1e-6 * plate_ohm,
         **checks,
     }
 

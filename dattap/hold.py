@@ -203,10 +203,8 @@ def main(argv=None):
     parser.add_argument("--channel", action="store_true",
                         help="hold the whole channel instead, spikes and all, without current probes")
     args = parser.parse_args(argv)
-    try:
-        given = ngspice.environment()
-    except KeyError as missing:
-        print(f"hold: {missing} is not set", file=sys.stderr)
+    given = ngspice.given("hold")
+    if given is None:
         return 1
     folder = Path(given["SIGNOFF_DIR"])
     header, netlist = given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"]

@@ -1,5 +1,6 @@
 import os
 import re
+import sys
 
 TROUBLE = re.compile(r"Timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"^\s*Error\b|^\s*error:|failed!|no such vector", re.M | re.I)
@@ -16,3 +17,13 @@ def environment(*extra):
     """The folder, header and netlist that signoff hands a command bench, and
     any extra variables, by name. A missing one raises KeyError with its name."""
     return {name: os.environ[name] for name in COMMAND + extra}
+
+
+def given(prog, *extra):
+    """environment(*extra) for a command bench's main, or None once it has
+    said on stderr which variable is missing."""
+    try:
+        return environment(*extra)
+    except KeyError as missing:
+        print(f"{prog}: {missing} is not set", file=sys.stderr)
+        return None

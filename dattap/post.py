@@ -291,6 +291,12 @@ def onset(report, path, park=None):
         return
     times = spike_times(time, plot["spike"], plot["vdd"])
     later = times[times > release]
+    # A spike at 0 N before the press is an idle spike, not the onset
+    pressed = time[(time > release) & (plot["force"] > 0)]
+    early = later[later <= pressed[0]] if pressed.size else later
+    if early.size:
+        report.miss("onset_force_n", f"{early.size} spikes at 0 N after the release, before the press")
+        return
     if later.size == 0:
         report.miss("onset_force_n", f"no spike by {time[-1]:.6g} s, "
                                      f"{at(time, plot['force'], time[-1]):.4g} N")

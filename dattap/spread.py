@@ -54,10 +54,8 @@ def main(argv=None):
         description="Run the fine bench's 5 N window at 1.62, 1.8 and 1.98 V and 0, 27 and 70 C at "
                     "the corner's process and print each rate and the greatest over the least.")
     parser.parse_args(argv)
-    try:
-        given = ngspice.environment()
-    except KeyError as missing:
-        print(f"spread: {missing} is not set", file=sys.stderr)
+    given = ngspice.given("spread")
+    if given is None:
         return 1
     folder = Path(given["SIGNOFF_DIR"])
 

@@ -382,12 +382,11 @@ def main(argv=None):
                     "and per kelvin at the corner's temperature from the charge on the gate net "
                     "of the parked channel 5 K below and above it, with its parts.")
     parser.parse_args(argv)
-    try:
-        given = ngspice.environment("SIGNOFF_TEMP", "SIGNOFF_VDD")
-        temperature, supply = float(given["SIGNOFF_TEMP"]), float(given["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"zero: {missing} is not set", file=sys.stderr)
+    given = ngspice.given("zero", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    if given is None:
         return 1
+    try:
+        temperature, supply = float(given["SIGNOFF_TEMP"]), float(given["SIGNOFF_VDD"])
     except ValueError:
         print("zero: SIGNOFF_TEMP or SIGNOFF_VDD is not a number", file=sys.stderr)
         return 1

@@ -318,9 +318,12 @@ drawn channel in CI.
        ``PYTHON_EXE``, which there has no klayout module, and ``make`` on a
        fresh clone stopped before any layout was drawn.
      - serious
-     - Every make target that runs Python installs the pinned packages into
-       ``python3`` and ``PYTHON_EXE`` first, the transfer target draws the
-       layout, and ``.ci/run`` installs only system packages
+     - Every make target that runs Python installs the pinned packages first,
+       the transfer target draws the layout, and ``.ci/run`` installs only
+       system packages. Since the review of commit 95263db the packages go
+       into the project's own ``build/venv``, and klayout into ``PYTHON_EXE``
+       only where it lacks it, so ``make`` leaves the machine's interpreters
+       as it found them
      - ``.ci/run`` on a clean clone with an empty HOME after klayout is
        removed from ``PYTHON_EXE``; ``make`` on a fresh clone
      - Run on commit 1534118 with klayout removed from ``PYTHON_EXE`` and scipy,
@@ -383,7 +386,8 @@ drawn channel in CI.
      - No follower and no amplifier: PLATE is the foot of a chain of the
        twin, the NMOS shifter and the PMOS pair, with a 2 pF MIM to VSS, and
        reaches 0.14 V at ss_cold. The driver's only loop is the twins'
-       current loop, of DC gain about 2
+       current loop, two copies of the twin mirroring its current into the
+       shifter
      - loop bench with the taxel on PLATE, both ranges; wake bench with
        PLATE among the biases
      - CI run of commit ae7c562: PLATE 0.393, 0.140 and 0.678 V (corner

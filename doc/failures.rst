@@ -946,3 +946,61 @@ Fix
    reach with its best figures, each attempt has its record under
    ``doc/reach``, and the datasheet gives the first spike's force at each
    corner.
+
+make changed the machine's python3
+----------------------------------
+
+Symptom
+   On a new machine whose ``python3`` lacked scipy, matplotlib and pytest,
+   ``make`` on a fresh clone of commit 95263db installed them into
+   ``python3``'s own site-packages, and with them eight modules that they
+   need: contourpy, cycler, fonttools, iniconfig, kiwisolver, packaging,
+   pillow and pluggy (``pip freeze`` of ``python3`` after the run, and the
+   modules' install times).
+
+Cause
+   The packages target installed every pinned module that an interpreter
+   lacked into that interpreter, so the project's needs became the
+   machine's.
+
+Fix
+   The project's Python runs in ``build/venv``, made by ``python3 -m venv
+   --system-site-packages``, and the pinned modules that ``python3`` lacks go
+   there. Every recipe finds ``build/venv/bin`` first on PATH. klayout still
+   goes into signoff's interpreter, and only where it lacks it. The eleven
+   modules were removed from ``python3`` again, which left its ``pip
+   freeze`` as the machine's package list gives it.
+
+An idle spike could read as the onset
+-------------------------------------
+
+Symptom
+   The onset bench's post took the first spike after the release as the
+   onset. The press starts 1 ms after the release, so a spike at 0 N in that
+   millisecond would have read as an onset at 0 N and met the onset_force
+   row. No run showed it; it was found on reading the post.
+
+Cause
+   The post looked for the release and the spikes, not for the start of the
+   press.
+
+Fix
+   A spike after the release and before the force leaves 0 N fails the row
+   with its count, and the post's test has that case.
+
+PLATE's impedance written with no run behind it
+-----------------------------------------------
+
+Symptom
+   The plate driver's comment and the README gave PLATE some 20 MOhm. An AC
+   run of the driver with the mirror bank alone at each corner's header
+   (schematic) reads 15.9, 15.5 and 16.3 MOhm at 1 Hz at tt, ss_cold and
+   ff_hot, with the 2 pF MIM's corner near 5 kHz.
+
+Cause
+   The figure was a hand estimate of the PMOS pair's 1/g_m at 5 nA.
+
+Fix
+   The model bench's plate run adds an AC point at 1 Hz and prints
+   ``plate_impedance_mohm`` at every corner, and the comment and the README
+   give that figure.

@@ -283,10 +283,7 @@ kit.via_stack(cell, x_vdd, dwell.sides["bottom"].center().y, "met1", "met2")
 
 # SUBSTRATE RING ON VSS
 # on a 10 nm grid, so the ring's cuts stay on pitch
-bounds = cell.dbbox()
-outline = db.DBox(*(round(value, 2) for value in (bounds.left - 0.005, bounds.bottom - 0.005,
-                                                  bounds.right + 0.005, bounds.top + 0.005)))
-substrate = kit.tap_ring(cell, outline, "p", margin=0.8)
+substrate = kit.substrate_ring(cell)
 kit.tie(cell, n_inverter.track("vss"), substrate, sides=("right",))
 middle_x = nring.outer.center().x
 kit.rect(cell, "met1", kit.box(middle_x - 2, substrate.sides["bottom"].top, middle_x + 2, nring.outer.bottom))

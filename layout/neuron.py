@@ -255,10 +255,7 @@ kit.tie(cell, rows["dpi"].track("exc"), exc_well)
 kit.tie(cell, rows["dpi"].track("vss"), nmos_ring, sides=("left",))
 
 # SUBSTRATE RING ON VSS
-bounds = cell.dbbox()
-outline = db.DBox(*(round(value, 2) for value in (bounds.left - 0.005, bounds.bottom - 0.005,
-                                                  bounds.right + 0.005, bounds.top + 0.005)))
-substrate = kit.tap_ring(cell, outline, "p", margin=0.8)
+substrate = kit.substrate_ring(cell)
 edge = substrate.outer
 for ring in (nmos_ring, output_ring):
     for x in (ring.outer.left + 1.0, ring.outer.center().x, ring.outer.right - 1.0):

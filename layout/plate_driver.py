@@ -160,10 +160,7 @@ kit.rect(cell, "met1", kit.box(x - 0.5, y - 0.5, x + 0.5, vdd_well.sides["bottom
 kit.rect(cell, "met1", kit.box(x - 0.5, y - 0.5, shift_ring.sides["left"].right, y + 0.5))
 
 # SUBSTRATE RING ON VSS
-bounds = cell.dbbox()
-outline = db.DBox(*(round(value, 2) for value in (bounds.left - 0.005, bounds.bottom - 0.005,
-                                                  bounds.right + 0.005, bounds.top + 0.005)))
-substrate = kit.tap_ring(cell, outline, "p", margin=0.8)
+substrate = kit.substrate_ring(cell)
 edge = substrate.outer
 for row in (plate_sink, sink):
     kit.tie(cell, row.track("vss"), substrate, sides=("left",))

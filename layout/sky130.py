@@ -272,6 +272,14 @@ def tap_ring(cell, inner, kind, margin=0.5):
     return Ring(inside, outer, sides)
 
 
+def substrate_ring(cell, margin=0.8):
+    """ptap ring around all that the cell holds so far, its outline on the 10 nm grid."""
+    bounds = cell.dbbox()
+    outline = db.DBox(*(round(value, 2) for value in (bounds.left - 0.005, bounds.bottom - 0.005,
+                                                      bounds.right + 0.005, bounds.top + 0.005)))
+    return tap_ring(cell, outline, "p", margin)
+
+
 def tie(cell, track, ring, sides=("left", "right")):
     """Run a met2 track out over ring sides and drop a via on each."""
     y = track.center().y

@@ -79,7 +79,7 @@ def write_runs(folder, **options):
 
 def test_plate_job_sweeps_every_point(netlist):
     source, name, params, subs = blocks.plate_job(netlist, 1.8, 27.0)
-    assert subs["temperatures"] == "0 22 27 32 70"
+    assert subs["temperatures"] == "0 22 27 32 70" and subs["temp"] == "27"
     assert (subs["low"], subs["high"]) == ("1.6200", "1.9810")
     assert (subs["park"], subs["copy"], subs["charges"]) == ("xinput.park", "xplate.copy", CHARGE)
 
@@ -117,6 +117,24 @@ def test_a_missing_plate_run_fails(tmp_path, netlist):
     (tmp_path / "plate_70.raw").unlink()
     with pytest.raises(blocks.BlockError, match="plate_70.raw"):
         blocks.read_plate(tmp_path, blocks.plate_job(netlist, 1.8, 27.0), 1.8, 27.0)
+
+
+def ac_run(path, frequencies, volts):
+    vectors = {"frequency": np.asarray(frequencies, dtype=complex), "v(plate)": np.asarray(volts)}
+    raw.write(path, [raw.Plot("plate", "AC Analysis", "complex", list(vectors), vectors)])
+
+
+def test_plate_impedance_is_the_volts_of_one_ampere(tmp_path):
+    ac_run(tmp_path / "plate_ac.raw", [1.0], [1.5e7 - 2.0e5j])
+    assert blocks.plate_impedance(tmp_path) == pytest.approx(abs(1.5e7 - 2.0e5j))
+
+
+def test_plate_impedance_needs_its_one_point(tmp_path):
+    ac_run(tmp_path / "plate_ac.raw", [1.0, 10.0], [1.5e7, 1.4e7])
+    with pytest.raises(blocks.BlockError, match="one point at 1 Hz"):
+        blocks.plate_impedance(tmp_path)
+    with pytest.raises(blocks.BlockError, match="plate_ac"):
+        blocks.plate_impedance(tmp_path / "none")
 
 
 # INPUT RUN

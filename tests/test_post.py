@@ -266,6 +266,12 @@ def test_onset_failures(tmp_path, capsys):
     assert code == 1 and "onset_force_n" not in figures
     assert "wide range" in err
 
+    # a spike at 0 N between the release and the press would read as 0 N
+    press_run(tmp_path / "onset.raw", [0.0005, 0.301])
+    code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
+    assert code == 1 and "onset_force_n" not in figures
+    assert "1 spikes at 0 N after the release, before the press" in err
+
     press_run(tmp_path / "onset.raw", [0.301], presses=2)
     code, figures, err = run("onset", tmp_path / "onset.raw", capsys)
     assert code == 1 and "onset_force_n" not in figures

@@ -11,6 +11,8 @@ Xplate vdd 0 nbias plate plate_driver
 Xlevel vdd 0 diff nbias offset vin level_stage
 Xgm vdd 0 vin exc transconductor
 Vexc exc 0 {exc}
+* No current at DC; 1 A in the AC run, so PLATE's voltage there is its impedance
+Iplate 0 plate dc 0 ac 1
 
 .control
 set num_threads=1
@@ -22,5 +24,9 @@ foreach temperature @temperatures@
   dc vdd @low@ @high@ @step@
   write @out@_{$temperature}.raw
 end
+* PLATE's impedance at 1 Hz at the corner, where the 2 pF MIM is 80 GOhm
+option temp = @temp@
+ac lin 1 1 1
+write @out@_ac.raw v(plate)
 rusage time
 .endc

@@ -193,6 +193,8 @@ and the channel is not signed off. On the clean clone, `make` installed
 scipy, matplotlib and pytest into `python3`, drew the layout and printed the
 rates at tt in 5.4 minutes of wall time and 344 s of CPU time. `.ci/run`
 then took 18.4 minutes of wall time and 1.62 hours of CPU time on 8 cores.
+`make` now installs them into the project's own environment, `build/venv`,
+and leaves `python3` as it found it (see "Building and testing").
 
 The project adds rows of its own, in the same run.
 
@@ -350,7 +352,7 @@ The drive's arithmetic:
   holds it while the force moves charge through the taxel and through the
   input loop's crossover near 11 kHz. Its only loop is the twins' current
   loop (two copies of the twin mirror the shifter's 10 nA, so every current
-  in the driver follows `nbias`), whose DC gain is about 2.
+  in the driver follows `nbias`).
 - The driver is biased for 15 nA, 5 nA in the twin and 10 nA in the
   shifter, and the power row at tt rose by 27 nW, 15 nA at 1.8 V, against
   the CI run of commit c4268a1 (0.209 to 0.236 uW). It puts 30 uV rms over
@@ -467,11 +469,20 @@ Results, and what is not built yet, under keys of the project's own: the
 rapidly adapting variant (review R28 to R32) and the address-event encoder.
 No locked row is on it. `make check` prints it after the sign-off logs.
 
-Every target that runs Python first installs the pinned Python packages
-(`PACKAGES` in the Makefile) that `python3` lacks, and klayout into
-`PYTHON_EXE` where it lacks it,
-so a fresh clone needs only the system tools. A module that the interpreter
-already has is left as it is.
+The project's Python runs in a virtual environment of its own,
+`build/venv`, made from the machine's `python3` with the machine's modules
+in view. Every target that runs Python first makes it and installs there the
+pinned packages (`PACKAGES` in the Makefile) that `python3` lacks, so a fresh
+clone needs only the system tools and `make` leaves the machine's
+interpreters as it found them. The one exception is klayout, which signoff's
+own interpreter `PYTHON_EXE` needs: it is installed there only where
+`import klayout` fails. Every recipe finds `build/venv/bin` first on PATH,
+and so do the benches' commands that signoff runs from it. To run
+`signoff sim` by hand after `make`, put it first on PATH as well:
+
+```
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/dattap.toml zero --corner tt
+```
 
 | Command | What it does |
 |:--|:--|
