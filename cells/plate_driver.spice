@@ -35,7 +35,9 @@ XMp2 plate plate up up sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1
 XMplate plate nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * DECOUPLING
-* PLATE looks into some 20 MOhm. 2 pF holds it while the force moves charge
+* PLATE looks into some 16 MOhm at 1 Hz (the model bench prints it at each
+* corner: 15.8 MOhm at ss_cold on the extraction of commit e0fa5f5), so its
+* pole with 2 pF is near 5 kHz. 2 pF holds it while the force moves charge
 * through the taxel and while the input loop crosses over.
 XCplate plate vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends plate_driver

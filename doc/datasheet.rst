@@ -88,7 +88,9 @@ Pins
    * - PLATE
      - analog output
      - the taxel's driven plate is tied here: a copy of the gate's balance
-       point less a drive of 0.52 V, 0.14 V at ss_cold to 0.68 V at ff_hot.
+       point less a drive of 0.52 V, 0.14 V at ss_cold to 0.68 V at ff_hot,
+       from some 16 MOhm at 1 Hz (15.8 MOhm at ss_cold, model bench,
+       ``signoff sim`` on the extraction of commit e0fa5f5) with 2 pF inside.
        It is as sensitive to coupling as TAXEL, and no digital line may run
        beside it
    * - IREF

@@ -348,7 +348,9 @@ The drive's arithmetic:
   which keeps the span of I_exc at 2.76 to 2.78 e-folds at every corner, and
   the gate's offset from `park` under force fell with the span: the 2 s grip
   at ff_hot loses 0.125 N, against 0.103 N before at twice the drive.
-- The driver has no amplifier. PLATE looks into some 20 MOhm, and a 2 pF MIM
+- The driver has no amplifier. PLATE looks into some 16 MOhm at 1 Hz
+  (15.8 MOhm at ss_cold, `plate_impedance_mohm` of the model bench,
+  `signoff sim` on the extraction of commit e0fa5f5), and a 2 pF MIM
   holds it while the force moves charge through the taxel and through the
   input loop's crossover near 11 kHz. Its only loop is the twins' current
   loop (two copies of the twin mirror the shifter's 10 nA, so every current
