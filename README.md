@@ -318,10 +318,12 @@ specification's taxel, whose driven plate sits at a bench bias: no bench bias
 can follow the gate's balance point over temperature.
 
 The other way, the plate at VDD, removes the supply terms but leaves a drive
-of V_SG, which falls 2.1 mV/K. The zero would then move by the taxel's and
-the input device's charge, (2 pF + 0.45 pF) x 2.1 mV/K over 22 fF/N x 0.88 V,
-about 0.27 N/K, five times the zero_temperature row, and the force would
-lower `diff`, which needs the level stage rearranged. We did not build it.
+of V_SG, which falls 2.1 mV/K (extraction of commit 4eb97cf). The zero
+would then move by the taxel's charge, 2 pF x 2.1 mV/K over 22 fF/N x
+0.88 V, about 0.22 N/K, four times the zero_temperature row; the input
+device's own charge hardly moves at a fixed current, as below. The force
+would also lower `diff`, which needs the level stage rearranged. We did not
+build it.
 
 The drive's arithmetic:
 
