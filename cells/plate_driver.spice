@@ -17,7 +17,7 @@ XMcopy2 copy nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16
 * PLATE = copy + V_GS(Mn) - V_SG(Mp). Mn sits in its own p-well in deep
 * n-well with its body on its source: on the substrate its body effect would
 * move the drive by 1.5 mV for each 10 mV of supply. Mn in weak inversion and
-* Mp narrow and short in moderate inversion have nearly the same temperature
+* Mp narrow in moderate inversion have nearly the same temperature
 * coefficient at every process corner, which leaves the drive near 0.53 V
 * and falling 0.14 to 0.25 mV/K, close to the 0.09 mV/K that cancels the
 * input device's own gate charge.

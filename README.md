@@ -336,9 +336,10 @@ The drive's arithmetic:
   of 0.9 fC/K took the gate oxide times the gate's move, but at a fixed
   current the device's charge hardly moves. The drive should therefore fall
   about 0.09 mV/K, and the row's 0.05 N/K leaves some 0.28 mV/K either side.
-- The drive is V_GS of an NMOS in weak inversion less V_SG of a narrow, short
-  PMOS pair in moderate inversion, PLATE = copy + V_GS(Mn) - V_SG(Mp). Both
-  fall some 1.2 mV/K, and their difference falls 0.24, 0.25 and 0.15 mV/K at
+- The drive is V_GS of an NMOS in weak inversion less V_SG of a narrow PMOS
+  pair, 0.84/4 um at 5 nA, in moderate inversion, PLATE = copy + V_GS(Mn) -
+  V_SG(Mp). Both fall with temperature, and their difference falls 0.24,
+  0.25 and 0.15 mV/K at
   tt, ss_cold and ff_hot (model bench). The NMOS sits in an isolated p-well in deep
   n-well with its body on its source: on the substrate its body effect moved
   the drive 1.5 mV for each 10 mV of supply.
