@@ -92,7 +92,8 @@ Pins
        from some 16 MOhm at 1 Hz (15.8 MOhm at ss_cold, model bench,
        ``signoff sim`` on the extraction of commit e0fa5f5) with 2 pF inside.
        It is as sensitive to coupling as TAXEL, and no digital line may run
-       beside it
+       beside it. The rows are met with the taxel's driven plate here, not
+       on a fixed bias.
    * - IREF
      - analog
      - 5 nA sunk from this pin into the mirror bank's PMOS diode; it must
