@@ -1004,3 +1004,26 @@ Fix
    The model bench's plate run adds an AC point at 1 Hz and prints
    ``plate_impedance_mohm`` at every corner, and the comment and the README
    give that figure.
+
+A fixed plate bias's cost left unsaid
+-------------------------------------
+
+Symptom
+   The README and the datasheet said only that no bench bias can follow the
+   gate's balance point over temperature, which reads as if a fixed bias
+   cost the zero's tracking alone. A hand run outside the project's benches
+   (extraction of commit 23b8434, the driven plate on a fixed source) read
+   0.29 Hz for the top step of wide at ff_hot with the plate at VSS (row at
+   least 3 Hz) and 8.1 Hz/N for the fine slope at ss_cold with it at 0.393 V
+   (row at least 15 Hz/N).
+
+Cause
+   With a fixed bias the drive, the parked gate less the plate, follows the
+   parked gate over the corners, and the exponential transfer turns that
+   into a rate on its ceiling or a slope too small. Every bench ties the
+   plate to PLATE, so no run of the project showed it.
+
+Fix
+   The README and the PLATE row of the datasheet's pin table say that the
+   rows are met with the driven plate on PLATE and not on a fixed bias, and
+   the README names the run. The circuit stays as it is.

@@ -318,7 +318,8 @@ specification's taxel, whose driven plate sits at a bench bias: no bench bias
 can follow the gate's balance point over temperature. The rows are met with
 the driven plate on PLATE. On a fixed bias they hold only in a narrow band of
 bias: at VSS the top step of wide fails at ff_hot, and at 0.39 V the fine
-slope fails at ss_cold.
+slope fails at ss_cold (a hand run outside the project's benches, on the
+extraction of commit 23b8434 with the driven plate on a fixed source).
 
 The other way, the plate at VDD, removes the supply terms but leaves a drive
 of V_SG, which falls 2.1 mV/K (extraction of commit 4eb97cf). The zero
